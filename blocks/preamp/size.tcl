@@ -1,0 +1,293 @@
+# =============================================================================
+# size.tcl   first-cut sizing of the charge preamplifier
+# =============================================================================
+
+# Closed-form equations on a few stated constants, which the device tables
+# replace once they exist.  The constants were read off ngspice operating
+# points of one 2 um finger at tt (diode-connected, L 1 um), fitted to the
+# EKV interpolation gm/ID = 2 / (n Ut (1 + sqrt(1 + 4 IC))).
+
+namespace eval preamp::size {
+    variable finger 2.0
+    variable ut     0.02585
+
+    # -------------------------------------------------------------------------
+    # Stated constants (tt, 27 C)
+    # -------------------------------------------------------------------------
+    variable device {
+        nfet {n 1.49 ispec 1.00e-6 vt 0.62 va_per_um 10.0 cox 8.9e-15 gamma 0.45 phi2 0.8}
+        pfet {n 1.50 ispec 0.25e-6 vt 1.00 va_per_um 14.0 cox 8.9e-15}
+    }
+    variable res_sheet   325.0
+    variable res_head    716.0
+    variable res_width   0.35
+    variable res_weff    0.327
+    variable res_dl      0.247
+    variable mim_density 2.0e-15
+    variable follower_gain 0.85
+    variable vdd         1.80
+}
+
+proc preamp::size::param {kind key} {
+    variable device
+    return [dict get $device $kind $key]
+}
+
+# inversion coefficient of a device carrying current through w/l squares
+proc preamp::size::ic {kind current squares} {
+    return [expr {$current / ([param $kind ispec] * $squares)}]
+}
+
+proc preamp::size::gm_id {kind ic} {
+    variable ut
+    return [expr {2.0 / ([param $kind n] * $ut * (1.0 + sqrt(1.0 + 4.0 * $ic)))}]
+}
+
+# gate-source voltage above threshold for a given inversion coefficient
+proc preamp::size::vov {kind ic} {
+    variable ut
+    return [expr {2.0 * [param $kind n] * $ut * log(exp(sqrt($ic)) - 1.0)}]
+}
+
+proc preamp::size::vdsat {kind ic} {
+    variable ut
+    return [expr {2.0 * $ut * sqrt($ic) + 4.0 * $ut}]
+}
+
+proc preamp::size::squares {device} {
+    variable finger
+    return [expr {[dict get $device nf] * [dict get $device w] / [dict get $device l]}]
+}
+
+# res_high_po of 0.35 um: body of the effective width plus both heads
+proc preamp::size::resistor_length {ohms} {
+    variable res_sheet
+    variable res_head
+    variable res_weff
+    variable res_dl
+    return [orcalu::sizes::snap [expr {($ohms - $res_head) * $res_weff / $res_sheet - $res_dl}]]
+}
+
+proc preamp::size::resistance {device} {
+    variable res_sheet
+    variable res_head
+    variable res_weff
+    variable res_dl
+    set count [expr {[dict exists $device count] ? [dict get $device count] : 1}]
+    return [expr {$count * ($res_sheet * ([dict get $device l] + $res_dl) / $res_weff + $res_head)}]
+}
+
+proc preamp::size::mos {kind l nf {w ""}} {
+    variable finger
+    if {$w eq ""} {
+        set w $finger
+    }
+    return [dict create kind $kind w $w l $l nf $nf]
+}
+
+proc preamp::size::fingers {value} {
+    return [expr {max(1, int(round($value)))}]
+}
+
+# -----------------------------------------------------------------------------
+# Sizing
+# -----------------------------------------------------------------------------
+
+proc preamp::size::run {spec} {
+    variable finger
+    variable res_sheet
+    variable res_head
+    variable res_width
+    variable mim_density
+    variable follower_gain
+    variable vdd
+
+    foreach key {core_ua i1_ua mirror_rest_ua p2_ua follower_ua unit_wl unit_l
+                 input_units bits detector_pf peak_ua zin_target_ohm} {
+        if {![dict exists $spec $key]} {
+            error "specification lacks '$key'"
+        }
+        set $key [dict get $spec $key]
+    }
+    set core     [expr {$core_ua * 1e-6}]
+    set i1       [expr {$i1_ua * 1e-6}]
+    set rest     [expr {$mirror_rest_ua * 1e-6}]
+    set bleed    [expr {$i1 - $rest}]
+    set p2       [expr {$p2_ua * 1e-6}]
+    set follower [expr {$follower_ua * 1e-6}]
+    if {$bleed <= 0} {
+        error "mirror rest current $mirror_rest_ua uA leaves no bleed below I1 $i1_ua uA"
+    }
+
+    # mirror unit of W/L at least unit_wl
+    set unit_nf [expr {int(ceil($unit_wl * $unit_l / $finger - 1e-9))}]
+    dict set sizes unit [mos pfet $unit_l $unit_nf]
+
+    # bias core: VGS of a deep weak-inversion reference over a resistor
+    set core_ic 0.0125
+    set ref_l 0.5
+    set ref_nf [fingers [expr {$core / ([param nfet ispec] * $core_ic) * $ref_l / $finger}]]
+    dict set sizes core_ref [mos nfet $ref_l $ref_nf]
+    set vx [expr {[param nfet vt] + [vov nfet [ic nfet $core [expr {$ref_nf * $finger / $ref_l}]]]}]
+    set r_core [expr {$vx / $core}]
+    set segments 3
+    set seg_l [resistor_length [expr {$r_core / $segments}]]
+    dict set sizes core_res [dict create kind res w $res_width l $seg_l count $segments]
+    dict set sizes core_fol [mos nfet 1 2]
+    set pmos_ic 0.05
+    set core_pmos_nf [fingers [expr {$core / ([param pfet ispec] * $pmos_ic) * 0.5 / $finger}]]
+    dict set sizes core_pmos [mos pfet 0.5 $core_pmos_nf]
+    dict set sizes core_cap [dict create kind cap w 14 l 14]
+
+    # bias lines, each ratioed from one branch at equal length
+    dict set sizes nb_feed  [mos pfet 0.5 $core_pmos_nf]
+    set nb_nf 2
+    set pb_nf 4
+    dict set sizes nb_diode [mos nfet 1 $nb_nf]
+    dict set sizes pb_feed  [mos nfet 1 $nb_nf]
+    dict set sizes pb_diode [mos pfet 2 $pb_nf]
+    set line $core
+    dict set sizes mb1 [mos nfet 1 [fingers [expr {$nb_nf * $i1 / $line}]]]
+    dict set sizes mfs [mos nfet 1 [fingers [expr {$nb_nf * $follower / $line}]]]
+    dict set sizes mbl [mos pfet 2 [fingers [expr {$pb_nf * $bleed / $line}]]]
+    dict set sizes mp2 [mos pfet 2 [fingers [expr {$pb_nf * $p2 / $line}]]]
+
+    # input stage and regulator
+    dict set sizes m1  [mos nfet 0.25 4]
+    dict set sizes m2  [mos nfet 0.5 20]
+    dict set sizes mpd [mos pfet 0.15 1]
+    dict set sizes rc  [dict create kind res w $res_width l 100 count 2]
+
+    # follower and the nd capacitor from the damping rule at code 16
+    dict set sizes mf [mos nfet 0.5 16]
+    set unit [dict get $sizes unit]
+    set unit_area [expr {[dict get $unit nf] * $finger * [dict get $unit l]}]
+    set cpg [expr {2 * $input_units * $unit_area * [param pfet cox] * 2.0 / 3.0}]
+    set gm_md [expr {$rest * [gm_id pfet [ic pfet [expr {$rest / $input_units}] [squares $unit]]]}]
+    set gm_mf [expr {$follower * [gm_id nfet [ic nfet $follower [squares [dict get $sizes mf]]]]}]
+    set c_nd [expr {1.7 * $follower_gain * $gm_md * $cpg / $gm_mf}]
+    set side [orcalu::sizes::snap [expr {sqrt($c_nd / $mim_density)}]]
+    dict set sizes cnd [dict create kind cap w $side l $side]
+
+    # switches scale with their group, one finger a unit
+    dict set sizes switch_n [mos nfet 0.15 1]
+    dict set sizes switch_p [mos pfet 0.15 1]
+
+    # start-up, clamps and logic
+    dict set sizes su_pull  [mos pfet 20 1 0.42]
+    dict set sizes su_kill  [mos nfet 1 2]
+    dict set sizes su_start [mos nfet 1 1 0.42]
+    dict set sizes sw_min_n [mos nfet 0.15 1 0.42]
+    dict set sizes sw_min_p [mos pfet 0.15 1 0.42]
+    dict set sizes logic_n  [mos nfet 0.15 1 0.42]
+    dict set sizes logic_p  [mos pfet 0.15 1 0.84]
+
+    set bias [dict create core $core i1 $i1 bleed $bleed rest $rest p2 $p2 follower $follower]
+    set predicted [predict $sizes $bias $spec $vx $r_core $cpg $c_nd $gm_md $gm_mf]
+    return [dict create sizes $sizes bias $bias predicted $predicted]
+}
+
+# -----------------------------------------------------------------------------
+# Predicted figures at tt
+# -----------------------------------------------------------------------------
+
+proc preamp::size::predict {sizes bias spec vx r_core cpg c_nd gm_md gm_mf} {
+    variable follower_gain
+    variable vdd
+    dict with bias {}
+    set bits [dict get $spec bits]
+    set units [dict get $spec input_units]
+
+    set m1 [dict get $sizes m1]
+    set m2 [dict get $sizes m2]
+    set gm1 [expr {$i1 * [gm_id nfet [ic nfet $i1 [squares $m1]]]}]
+    set ro1 [expr {[param nfet va_per_um] * [dict get $m1 l] / $i1}]
+    set gmb1 [expr {0.2 * $gm1}]
+    set rc_device [dict get $sizes rc]
+    set rc [resistance $rc_device]
+    set i2 [expr {$p2 * 1.35}]
+    set gm2 [expr {$i2 * [gm_id nfet [ic nfet $i2 [squares $m2]]]}]
+    set ro2 [expr {[param nfet va_per_um] * [dict get $m2 l] / $i2}]
+    set rop2 [expr {[param pfet va_per_um] * [dict get [dict get $sizes mp2] l] / $p2}]
+    set rout2 [expr {1.0 / (1.0 / $rc + 1.0 / $ro2 + 1.0 / $rop2)}]
+    set gain_a [expr {$gm2 * $rout2}]
+    set gds_md [expr {$rest / ([param pfet va_per_um] * [dict get [dict get $sizes unit] l])}]
+    set rl [expr {1.0 / ($follower_gain * $gm_md + $gds_md)}]
+    set zin [expr {($ro1 + $rl) / (1.0 + ($gm1 * (1.0 + $gain_a) + $gmb1) * $ro1)}]
+
+    set gds_bl [expr {$bleed / ([param pfet va_per_um] * [dict get [dict get $sizes mbl] l])}]
+    set gain16 [expr {$follower_gain * $gm_md / ($follower_gain * $gm_md + $gds_bl + $gds_md)}]
+
+    set output63 [expr {$rest * ((1 << $bits) - 1) / double($units)}]
+    set idd [expr {4.0 * $core + $i1 + $i2 + $follower + $output63}]
+
+    # headroom at rest, nd above the input stage
+    set vin [expr {[param nfet vt] + [vov nfet [ic nfet $i2 [squares $m2]]]}]
+    set unit [dict get $sizes unit]
+    set vsg_rest [expr {[param pfet vt] + [vov pfet [ic pfet [expr {$rest / $units}] [squares $unit]]]}]
+    set vsg_peak [expr {[param pfet vt] + [vov pfet [ic pfet [expr {[dict get $spec peak_ua] * 1e-6 / $units}] [squares $unit]]]}]
+    set vgs_mf [expr {[param nfet vt] + [vov nfet [ic nfet $follower [squares [dict get $sizes mf]]]]}]
+    set vdsat1 [vdsat nfet [ic nfet $i1 [squares $m1]]]
+    set body [expr {[param nfet gamma] * (sqrt([param nfet phi2] + $vin) - sqrt([param nfet phi2]))}]
+    set vgs1 [expr {[param nfet vt] + $body + [vov nfet [ic nfet $i1 [squares $m1]]]}]
+    set vdsat_md [vdsat pfet [ic pfet [expr {$rest / $units}] [squares $unit]]]
+    set vdsat_mfs [vdsat nfet [ic nfet $follower [squares [dict get $sizes mfs]]]]
+
+    set cin [expr {[dict get $spec detector_pf] * 1e-12 + 0.5e-12}]
+    set c2 [expr {[dict get $m1 nf] * 2.0 * [dict get $m1 l] * [param nfet cox] * 2.0 / 3.0 \
+                  + ([dict get $m2 nf] + [dict get [dict get $sizes mp2] nf]) * 2.0 * 2.0e-15}]
+
+    return [dict create \
+        core_ua                  [expr {$core * 1e6}] \
+        core_vx_v                $vx \
+        core_r_kohm              [expr {$r_core / 1e3}] \
+        gm1_us                   [expr {$gm1 * 1e6}] \
+        gm2_us                   [expr {$gm2 * 1e6}] \
+        regulator_gain           $gain_a \
+        zin_1mhz_ohm             $zin \
+        gain_code16              $gain16 \
+        idd_active_ua            [expr {$idd * 1e6}] \
+        cpg_code16_pf            [expr {$cpg * 1e12}] \
+        c_nd_pf                  [expr {$c_nd * 1e12}] \
+        margin_nd_rest_v         [expr {$vdd - $vsg_rest + $vgs_mf - $vin - $vdsat1}] \
+        margin_pg_peak_v         [expr {$vdd - $vdsat_mfs - $vsg_peak}] \
+        margin_vg1_rest_v        [expr {$vdd - $vin - $vgs1 - [vdsat pfet [ic pfet $p2 [squares [dict get $sizes mp2]]]]}] \
+        margin_md_rest_v         [expr {$vsg_rest - $vgs_mf - $vdsat_md}] \
+        stability_rout2_c2_ns    [expr {$rout2 * $c2 * 1e9}] \
+        stability_zin_cin_ns     [expr {$zin * $cin * 1e9}] \
+    ]
+}
+
+# -----------------------------------------------------------------------------
+# Files
+# -----------------------------------------------------------------------------
+
+proc preamp::size::main {spec_file build} {
+    set interp [interp create -safe]
+    set channel [open $spec_file]
+    set text [read $channel]
+    close $channel
+    if {[catch {$interp eval $text} message] || ![$interp eval {info exists spec}]} {
+        interp delete $interp
+        error "specification $spec_file cannot be read"
+    }
+    set spec [$interp eval {set spec}]
+    interp delete $interp
+
+    set result [run $spec]
+    set banner [join [list \
+        "# [string repeat = 77]" \
+        "# sizes.tcl   generated by `orcalu size preamp` from blocks/preamp" \
+        "# [string repeat = 77]" \
+        ""] \n]
+    orcalu::sizes::write [file join $build sizes.tcl] $banner \
+        [dict get $result sizes] [dict get $result bias]
+
+    set channel [open [file join $build predicted.txt] w]
+    puts $channel "# predicted figures at tt, generated by `orcalu size preamp`"
+    dict for {name value} [dict get $result predicted] {
+        puts $channel [format "%-24s = %.4g" $name $value]
+    }
+    close $channel
+    return $result
+}

@@ -1,0 +1,119 @@
+# =============================================================================
+# kit.tcl   SKY130 kit facts and corner model headers
+# =============================================================================
+
+namespace eval orcalu::kit {
+    variable devices {
+        nfet  sky130_fd_pr__nfet_01v8
+        pfet  sky130_fd_pr__pfet_01v8
+        res   sky130_fd_pr__res_high_po
+        cap   sky130_fd_pr__cap_mim_m3_1
+    }
+
+    # process, resistor and capacitor spellings of the kit's parameter files
+    variable process_files {tt tt ss ss ff ff sf sf fs fs}
+    variable rescap_files  {typical nom nom nom high high low low}
+
+    variable models {
+        models_global.spice
+        models_fet.spice
+        models_resistors.spice
+        models_capacitors.spice
+    }
+
+    # the kit's own switches, set before any parameter file is read
+    variable switches {
+        mc_pr_switch       0
+        corner_factor      1
+        process_mc_factor  1
+        mismatch_factor    1
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Kit folders
+# -----------------------------------------------------------------------------
+
+proc orcalu::kit::root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    return $::env(PDK_ROOT)
+}
+
+proc orcalu::kit::continuous {{kit sky130A}} {
+    set folder [file join [root] $kit libs.tech combined continuous]
+    if {![file isdirectory $folder]} {
+        error "kit $kit has no continuous models under PDK_ROOT ($folder)"
+    }
+    return $folder
+}
+
+proc orcalu::kit::device {kind} {
+    variable devices
+    if {![dict exists $devices $kind]} {
+        error "unknown device kind '$kind'"
+    }
+    return [dict get $devices $kind]
+}
+
+# -----------------------------------------------------------------------------
+# Corner header
+# -----------------------------------------------------------------------------
+
+# The kit's library file pairs ss and ff transistors only with nominal res
+# and cap, and two of its sections in one deck stop ngspice, so every corner
+# is assembled here from the parameter files and the continuous models.
+proc orcalu::kit::header {corner args} {
+    variable process_files
+    variable rescap_files
+    variable models
+    variable switches
+
+    set options [dict merge {kit sky130A mismatch 0} $args]
+    set kit [dict get $options kit]
+    set folder [continuous $kit]
+
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "corner lacks '$key': $corner"
+        }
+    }
+    set process [dict get $corner process]
+    if {![dict exists $process_files $process]} {
+        error "corner [dict get $corner name]: unknown process '$process'"
+    }
+    foreach key {res cap} {
+        set value typical
+        if {[dict exists $corner $key]} {
+            set value [dict get $corner $key]
+        }
+        if {![dict exists $rescap_files $value]} {
+            error "corner [dict get $corner name]: unknown $key '$value'"
+        }
+        set $key [dict get $rescap_files $value]
+    }
+
+    set files [list \
+        parameters_fet_[dict get $process_files $process].spice \
+        parameters_res_$res.spice \
+        parameters_cap_$cap.spice]
+    lappend files {*}$models
+
+    set lines [list "* corner [dict get $corner name]: $process fets, res $res, cap $cap, kit $kit"]
+    set params "mc_mm_switch=[expr {[dict get $options mismatch] ? 1 : 0}]"
+    foreach {key value} $switches {
+        append params " $key=$value"
+    }
+    lappend lines ".param $params"
+    foreach file $files {
+        set path [file join $folder $file]
+        if {![file readable $path]} {
+            error "kit $kit lacks $file"
+        }
+        lappend lines ".include \"$path\""
+    }
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    return [join $lines \n]\n
+}

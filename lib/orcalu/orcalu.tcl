@@ -1,0 +1,14 @@
+# =============================================================================
+# orcalu.tcl   package loader of the Orcalu sizing tool
+# =============================================================================
+
+namespace eval orcalu {
+    variable home [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $home]]
+}
+
+foreach part {kit spec sizes netlist pool sim dcpath} {
+    source [file join $orcalu::home $part.tcl]
+}
+
+package provide orcalu 0.1

@@ -1,0 +1,99 @@
+# =============================================================================
+# sizes.tcl   reader and writer of a block's sizes file
+# =============================================================================
+
+namespace eval orcalu::sizes {
+    variable keys {
+        nfet {l nf w}
+        pfet {l nf w}
+        res  {l w}
+        cap  {l w}
+    }
+}
+
+# A sizes file is Tcl that sets the dict 'sizes' (device name to its kind
+# and dimensions) and the dict 'bias' (branch currents).  It is read in a
+# safe interpreter, so it can set variables but do nothing else.
+proc orcalu::sizes::read {path} {
+    variable keys
+    if {![file readable $path]} {
+        error "sizes file $path is missing or unreadable"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+
+    set interp [interp create -safe]
+    try {
+        if {[catch {$interp eval $text} message]} {
+            error "sizes file $path is garbled: $message"
+        }
+        if {![$interp eval {info exists sizes}]} {
+            error "sizes file $path sets no 'sizes'"
+        }
+        set sizes [$interp eval {set sizes}]
+        set bias {}
+        if {[$interp eval {info exists bias}]} {
+            set bias [$interp eval {set bias}]
+        }
+    } finally {
+        interp delete $interp
+    }
+
+    if {[catch {dict size $sizes}]} {
+        error "sizes file $path: 'sizes' is not a dict"
+    }
+    dict for {name device} $sizes {
+        if {[catch {dict get $device kind} kind]} {
+            error "sizes file $path: device $name has no kind"
+        }
+        if {![dict exists $keys $kind]} {
+            error "sizes file $path: device $name has unknown kind '$kind'"
+        }
+        foreach key [dict get $keys $kind] {
+            if {![dict exists $device $key]} {
+                error "sizes file $path: device $name lacks '$key'"
+            }
+            set value [dict get $device $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "sizes file $path: device $name has $key '$value'"
+            }
+        }
+        if {[dict exists $device nf] && ![string is integer -strict [dict get $device nf]]} {
+            error "sizes file $path: device $name has nf '[dict get $device nf]'"
+        }
+        if {[dict exists $device count] && (![string is integer -strict [dict get $device count]] || [dict get $device count] < 1)} {
+            error "sizes file $path: device $name has count '[dict get $device count]'"
+        }
+    }
+    return [dict create sizes $sizes bias $bias]
+}
+
+proc orcalu::sizes::device {sizes name} {
+    if {![dict exists $sizes $name]} {
+        error "no size for device '$name'"
+    }
+    return [dict get $sizes $name]
+}
+
+# Every value rounded to the kit's 5 nm grid, in um.
+proc orcalu::sizes::snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc orcalu::sizes::write {path header sizes bias} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $header
+    puts $channel "set sizes {"
+    dict for {name device} $sizes {
+        puts $channel [format "    %-8s {%s}" $name $device]
+    }
+    puts $channel "}\n"
+    puts $channel "set bias {"
+    dict for {name value} $bias {
+        puts $channel [format "    %-8s %s" $name $value]
+    }
+    puts $channel "}"
+    close $channel
+}
