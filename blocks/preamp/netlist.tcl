@@ -23,7 +23,8 @@ proc preamp::instances {sizes} {
     # Bias core
     # ---------------------------------------------------------------------
     add lines $sizes cref   core_ref   {y x vss vss}
-    add lines $sizes cfol   core_fol   {pc y x vss}
+    add lines $sizes cfol   core_fol   {pc y cs vss}
+    add lines $sizes csw    core_sw    {cs pdb x vss}
     add lines $sizes cpa    core_pmos  {y pc vdd vdd}
     add lines $sizes cpb    core_pmos  {pc pc vdd vdd}
     add lines $sizes rref   core_res   {x vss vss}

@@ -134,6 +134,7 @@ proc preamp::size::run {spec} {
     set seg_l [resistor_length [expr {$r_core / $segments}]]
     dict set sizes core_res [dict create kind res w $res_width l $seg_l count $segments]
     dict set sizes core_fol [mos nfet 1 2]
+    dict set sizes core_sw  [mos nfet 0.15 1]
     set pmos_ic 0.05
     set core_pmos_nf [fingers [expr {$core / ([param pfet ispec] * $pmos_ic) * 0.5 / $finger}]]
     dict set sizes core_pmos [mos pfet 0.5 $core_pmos_nf]
