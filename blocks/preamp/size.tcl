@@ -130,7 +130,7 @@ proc preamp::size::run {spec} {
     dict set sizes core_ref [mos nfet $ref_l $ref_nf]
     set vx [expr {[param nfet vt] + [vov nfet [ic nfet $core [expr {$ref_nf * $finger / $ref_l}]]]}]
     set r_core [expr {$vx / $core}]
-    set segments 3
+    set segments 9
     set seg_l [resistor_length [expr {$r_core / $segments}]]
     dict set sizes core_res [dict create kind res w $res_width l $seg_l count $segments]
     dict set sizes core_fol [mos nfet 1 2]
@@ -157,7 +157,7 @@ proc preamp::size::run {spec} {
     dict set sizes m1  [mos nfet 0.25 4]
     dict set sizes m2  [mos nfet 0.5 20]
     dict set sizes mpd [mos pfet 0.15 1]
-    dict set sizes rc  [dict create kind res w $res_width l 100 count 2]
+    dict set sizes rc  [dict create kind res w $res_width l 33 count 6]
 
     # follower and the nd capacitor from the damping rule at code 16
     dict set sizes mf [mos nfet 0.5 16]

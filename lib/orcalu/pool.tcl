@@ -1,1 +1,184 @@
-# placeholder
+# =============================================================================
+# pool.tcl   parallel ngspice runs, one core a worker
+# =============================================================================
+
+namespace eval orcalu::pool {
+    variable workers
+    variable spiceinit {
+        set ngbehavior=hsa
+        set ng_nomodcheck
+        set num_threads=1
+    }
+    variable batches 0
+}
+
+proc orcalu::pool::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+if {[info exists ::env(ORCALU_WORKERS)] && $::env(ORCALU_WORKERS) ne ""} {
+    set orcalu::pool::workers $::env(ORCALU_WORKERS)
+} else {
+    set orcalu::pool::workers [orcalu::pool::cores]
+}
+
+# -----------------------------------------------------------------------------
+# Run folders
+# -----------------------------------------------------------------------------
+
+proc orcalu::pool::prepare {folder deck} {
+    variable spiceinit
+    file mkdir $folder
+    foreach types {f {f hidden}} {
+        foreach old [glob -nocomplain -directory $folder -types $types *] {
+            file delete -- $old
+        }
+    }
+    set lines {}
+    foreach line [split [string trim $spiceinit] \n] {
+        lappend lines [string trim $line]
+    }
+    put [file join $folder .spiceinit] [join $lines \n]\n
+    put [file join $folder deck.sp] $deck
+}
+
+proc orcalu::pool::put {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# -----------------------------------------------------------------------------
+# Workers
+# -----------------------------------------------------------------------------
+
+# The child is started from inside its run folder, because ngspice reads
+# .spiceinit from the folder it starts in.  Its stdin is closed at once.
+proc orcalu::pool::start {batch folder} {
+    upvar #0 [namespace current]::batch$batch state
+    set home [pwd]
+    try {
+        cd $folder
+        set channel [open |[list ngspice -b deck.sp 2>@1] r+]
+    } on error message {
+        finish $batch $folder "" "cannot start ngspice: $message"
+        return
+    } finally {
+        cd $home
+    }
+    chan close $channel write
+    chan configure $channel -blocking 0
+    chan event $channel readable [list [namespace current]::collect $batch $folder $channel]
+    incr state(running)
+}
+
+proc orcalu::pool::collect {batch folder channel} {
+    upvar #0 [namespace current]::batch$batch state
+    if {[catch {append state(output,$folder) [read $channel]}] || [eof $channel]} {
+        # a blocking close waits for the child, so it is reaped here
+        chan event $channel readable {}
+        chan configure $channel -blocking 1
+        set status ""
+        if {[catch {close $channel} message options]} {
+            set code [dict get $options -errorcode]
+            switch -- [lindex $code 0] {
+                CHILDSTATUS { set status "exit status [lindex $code 2]" }
+                CHILDKILLED { set status "killed by [lindex $code 2]" }
+                default     { set status $message }
+            }
+        }
+        incr state(running) -1
+        finish $batch $folder $state(output,$folder) $status
+    }
+}
+
+proc orcalu::pool::finish {batch folder output status} {
+    upvar #0 [namespace current]::batch$batch state
+    catch {put [file join $folder run.log] $output}
+    set state(output,$folder) $output
+    set state(status,$folder) $status
+    incr state(done)
+}
+
+# -----------------------------------------------------------------------------
+# Pool
+# -----------------------------------------------------------------------------
+
+proc orcalu::pool::limit {} {
+    variable workers
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "worker count '$workers' is not a positive integer (ORCALU_WORKERS)"
+    }
+    return $workers
+}
+
+proc orcalu::pool::failure {output status} {
+    foreach line [split $output \n] {
+        if {[regexp {Error|error:|Simulation interrupted} $line]} {
+            return [string trim $line]
+        }
+    }
+    if {$status ne ""} {
+        return $status
+    }
+    if {[string trim $output] eq ""} {
+        return "no output"
+    }
+    return ""
+}
+
+proc orcalu::pool::run {jobs} {
+    variable batches
+    set limit [limit]
+
+    set folders {}
+    foreach job $jobs {
+        if {[llength $job] != 2 || [lindex $job 0] eq ""} {
+            error "a job is a pair of run folder and deck, got '[string range $job 0 60]'"
+        }
+        set folder [lindex $job 0]
+        if {[file normalize $folder] in [lmap name $folders {file normalize $name}]} {
+            error "run folder $folder is given to two jobs"
+        }
+        lappend folders $folder
+    }
+    foreach job $jobs {
+        prepare {*}$job
+    }
+
+    set batch [incr batches]
+    upvar #0 [namespace current]::batch$batch state
+    array set state {running 0 done 0}
+    try {
+        set queue $folders
+        while {$state(done) < [llength $folders]} {
+            while {$state(running) < $limit && [llength $queue]} {
+                set queue [lassign $queue folder]
+                start $batch $folder
+            }
+            if {$state(done) < [llength $folders]} {
+                vwait [namespace current]::batch${batch}(done)
+            }
+        }
+
+        set outputs [dict create]
+        set failures {}
+        foreach folder $folders {
+            dict set outputs $folder $state(output,$folder)
+            set reason [failure $state(output,$folder) $state(status,$folder)]
+            if {$reason ne ""} {
+                lappend failures "  $folder: $reason"
+            }
+        }
+    } finally {
+        unset state
+    }
+    if {[llength $failures]} {
+        set count "[llength $failures] of [llength $folders] runs"
+        error "ngspice failed in $count:\n[join $failures \n]"
+    }
+    return $outputs
+}

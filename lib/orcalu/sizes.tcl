@@ -55,7 +55,7 @@ proc orcalu::sizes::read {path} {
                 error "sizes file $path: device $name lacks '$key'"
             }
             set value [dict get $device $key]
-            if {![string is double -strict $value] || $value <= 0} {
+            if {![string is double -strict $value] || !($value > 0 && $value < 1e6)} {
                 error "sizes file $path: device $name has $key '$value'"
             }
         }

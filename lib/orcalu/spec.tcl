@@ -17,7 +17,8 @@ proc orcalu::spec::read {path} {
 
     set top [dict create]
     set tables [dict create corner {} spec {}]
-    set current ""
+    set current {}
+    set in_table 0
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -29,24 +30,26 @@ proc orcalu::spec::read {path} {
             if {![dict exists $tables $table]} {
                 error "$path:$number: unknown table \[\[$table\]\]"
             }
-            if {$current ne ""} {
+            if {$in_table} {
                 dict lappend tables $current_table $current
             }
             set current_table $table
             set current [dict create]
+            set in_table 1
             continue
         }
-        if {![regexp {^(\w+)\s*=\s*(.+?)\s*(#.*)?$} $line -> key raw]} {
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key rest]} {
             error "$path:$number: cannot read '$line'"
         }
+        set raw [strip_comment $rest "$path:$number"]
         set value [value $raw "$path:$number"]
-        if {$current eq ""} {
+        if {!$in_table} {
             dict set top $key $value
         } else {
             dict set current $key $value
         }
     }
-    if {$current ne ""} {
+    if {$in_table} {
         dict lappend tables $current_table $current
     }
     if {[llength [dict get $tables corner]] == 0} {
@@ -60,6 +63,24 @@ proc orcalu::spec::read {path} {
         }
     }
     return [dict merge $top $tables]
+}
+
+# a # starts a comment only outside a quoted string
+proc orcalu::spec::strip_comment {text where} {
+    set quoted 0
+    set index 0
+    foreach char [split $text ""] {
+        if {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {$char eq "#" && !$quoted} {
+            break
+        }
+        incr index
+    }
+    if {$quoted} {
+        error "$where: cannot read value '$text', its string is not closed"
+    }
+    return [string trim [string range $text 0 [expr {$index - 1}]]]
 }
 
 proc orcalu::spec::value {raw where} {
