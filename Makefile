@@ -7,16 +7,15 @@ BLOCK   := preamp
 BUILD   := build/$(BLOCK)
 
 SIZES   := $(BUILD)/sizes.tcl
-VIEWS   := views/$(BLOCK)/$(BLOCK).spice
+VIEWS   := $(BUILD)/views/$(BLOCK).spice
 GDS     := $(BUILD)/$(BLOCK).gds
 
 LIB     := $(wildcard lib/orcalu/*.tcl)
-SOURCES := $(wildcard blocks/$(BLOCK)/*.tcl)
 BENCHES := $(wildcard blocks/$(BLOCK)/benches/*.sp)
 
-.PHONY: all size views layout test signoff clean
+.PHONY: all size views layout commit-views test signoff clean
 
-all: $(GDS)
+all: $(VIEWS) $(GDS)
 
 size: $(SIZES)
 views: $(VIEWS)
@@ -25,17 +24,21 @@ layout: $(GDS)
 $(SIZES): blocks/$(BLOCK)/spec.tcl blocks/$(BLOCK)/size.tcl $(LIB)
 	$(ORCALU) size $(BLOCK)
 
-$(VIEWS): $(SIZES) $(SOURCES) $(BENCHES)
+$(VIEWS): $(SIZES) blocks/$(BLOCK)/netlist.tcl blocks/$(BLOCK)/benches.tcl $(BENCHES) $(LIB)
 	$(ORCALU) views $(BLOCK)
 	$(ORCALU) dcpath $(BLOCK)
 
-$(GDS): $(SIZES) $(VIEWS) blocks/$(BLOCK)/layout.tcl
+$(GDS): $(SIZES) blocks/$(BLOCK)/layout.tcl lib/orcalu/layout.tcl lib/orcalu/sizes.tcl
 	$(ORCALU) layout $(BLOCK)
+
+# the committed views under views/ are copies of the built ones
+commit-views: $(VIEWS)
+	$(ORCALU) commit $(BLOCK)
 
 test:
 	tclsh tests/all.tcl
 
-signoff: $(GDS)
+signoff: all
 	signoff run signoff/$(BLOCK).toml
 
 clean:

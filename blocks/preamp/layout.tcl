@@ -168,9 +168,14 @@ proc preamp::layout::main {root} {
     set build [file join $root build preamp]
     set sizes [dict get [orcalu::sizes::read [file join $build sizes.tcl]] sizes]
 
+    # Magic would load cells left by an earlier run and draw over them
     drc off
     snap internal
+    file mkdir $build
     cd $build
+    foreach stale [glob -nocomplain *.mag] {
+        file delete $stale
+    }
     set rows [orcalu::layout::rows [groups $sizes] $row_width $tap_pitch]
     set result [orcalu::layout::route preamp $rows $pins]
     load preamp

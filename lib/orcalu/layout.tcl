@@ -424,6 +424,9 @@ proc orcalu::layout::rows {groups width tap_pitch} {
         foreach item $items {
             set item_w [dict get [lindex $item 1] width]
             if {$used > 0 && $used + $item_w > $width} {
+                if {$kind ne "x"} {
+                    lappend row [list tap[incr taps] $tap [dict create b [expr {$kind eq "n" ? "vss" : "vdd"}]]]
+                }
                 lappend rows [list $kind $row]
                 set row {}
                 set used 0.0
@@ -439,6 +442,9 @@ proc orcalu::layout::rows {groups width tap_pitch} {
             set since [expr {$since + $item_w}]
         }
         if {[llength $row]} {
+            if {$kind ne "x"} {
+                lappend row [list tap[incr taps] $tap [dict create b [expr {$kind eq "n" ? "vss" : "vdd"}]]]
+            }
             lappend rows [list $kind $row]
         }
     }

@@ -7,7 +7,7 @@ namespace eval orcalu {
     variable root [file dirname [file dirname $home]]
 }
 
-foreach part {kit spec sizes netlist pool sim dcpath} {
+foreach part {kit spec sizes netlist pool sim dcpath extract} {
     source [file join $orcalu::home $part.tcl]
 }
 

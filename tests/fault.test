@@ -1,0 +1,85 @@
+# =============================================================================
+# fault.test   planted mirror-gate short and flat extraction
+# =============================================================================
+
+package require tcltest
+namespace import tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require orcalu
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set runs  [file join $root build tests fault]
+set patch [file join $root tests faults short_mirror_gate.patch]
+
+# A copy of what the layout generator reads, with fresh sizes.
+proc copy_project {folder} {
+    global root
+    file delete -force $folder
+    file mkdir $folder
+    foreach part {bin lib blocks} {
+        file copy [file join $root $part] [file join $folder $part]
+    }
+    exec tclsh [file join $folder bin orcalu] size preamp
+    return $folder
+}
+
+proc layout_nets {folder} {
+    exec tclsh [file join $folder bin orcalu] layout preamp
+    set text [orcalu::extract::spice [file join $folder build preamp preamp.gds] preamp \
+        [file join $folder build extract]]
+    return [orcalu::extract::nets $text]
+}
+
+# -----------------------------------------------------------------------------
+# Planted fault
+# -----------------------------------------------------------------------------
+
+set good  [copy_project [file join $runs good]]
+set fault [copy_project [file join $runs fault]]
+
+test fault-1.1 {the short_mirror_gate patch says it is a deliberate test bug} -body {
+    set channel [open $patch]
+    set head [gets $channel]
+    close $channel
+    string match -nocase "*deliberate test bug*" $head
+} -result 1
+
+test fault-1.2 {the short_mirror_gate patch applies to a copy} -body {
+    exec patch -p1 -d $fault -i $patch
+} -match glob -result "*patching file blocks/preamp/layout.tcl*"
+
+test fault-1.3 {the patched layout extracts with one net fewer, gl0 joined to out} -body {
+    set good_nets [layout_nets $good]
+    set fault_nets [layout_nets $fault]
+    expr {[llength $good_nets] - [llength $fault_nets]}
+} -result 1
+
+test fault-1.4 {the patched layout keeps every device of the good one} -body {
+    set good_text [orcalu::extract::spice [file join $good build preamp preamp.gds] preamp \
+        [file join $good build extract]]
+    set fault_text [orcalu::extract::spice [file join $fault build preamp preamp.gds] preamp \
+        [file join $fault build extract]]
+    expr {[regexp -all -line {^X} $good_text] == [regexp -all -line {^X} $fault_text]}
+} -result 1
+
+# -----------------------------------------------------------------------------
+# Extraction helper
+# -----------------------------------------------------------------------------
+
+test fault-2.1 {a missing GDS fails} -body {
+    orcalu::extract::spice [file join $runs nothing.gds] preamp [file join $runs missing]
+} -returnCodes error -match glob -result "*nothing.gds is missing*"
+
+test fault-2.2 {a netlist without devices fails} -body {
+    orcalu::extract::nets "* empty\n.end\n"
+} -returnCodes error -match glob -result "*holds no device*"
+
+test fault-2.3 {a device line without its model fails} -body {
+    orcalu::extract::nets "X0 a\n"
+} -returnCodes error -match glob -result "*cannot read device line*"
+
+test fault-2.4 {nets of a small netlist, each counted once} -body {
+    orcalu::extract::nets "X0 a b c d sky130_fd_pr__nfet_01v8 w=2 l=1\nX1 c e sky130_fd_pr__cap_mim_m3_1 l=2 w=2\n"
+} -result {a b c d e}
+
+cleanupTests
