@@ -14,11 +14,13 @@ namespace eval orcalu::kit {
     variable process_files {tt tt ss ss ff ff sf sf fs fs}
     variable rescap_files  {typical nom nom nom high high low low}
 
+    # the last file holds the fixed-width resistor names that Magic extracts
     variable models {
         models_global.spice
         models_fet.spice
         models_resistors.spice
         models_capacitors.spice
+        ../rescap/sky130_fd_pr__model__res.model.spice
     }
 
     # the kit's own switches, set before any parameter file is read
@@ -107,7 +109,7 @@ proc orcalu::kit::header {corner args} {
     }
     lappend lines ".param $params"
     foreach file $files {
-        set path [file join $folder $file]
+        set path [file normalize [file join $folder $file]]
         if {![file readable $path]} {
             error "kit $kit lacks $file"
         }
