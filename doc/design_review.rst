@@ -1,0 +1,221 @@
+=======================================
+Design review of the charge preamplifier
+=======================================
+
+1 Findings
+==========
+
+Each finding below names the case that fails without its fix, how severe it
+is, the fix or the reason there is none yet, and the test or run that covers
+it. DR1 to DR12 come from the review of the plan. Figures marked "sign-off"
+are from ``signoff run signoff/preamp.toml`` on the extracted layout at the
+five corners (build/signoff/preamp/spec/values.csv); figures marked
+"schematic run" are from ngspice runs of views/preamp/preamp.spice with the
+headers of lib/orcalu/kit.tcl, which no bench repeats yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR1
+     - ss_cold at rest: a plain 16-unit diode at nd leaves M1 7 mV of drain
+       voltage, so Zin is 11 to 15 kOhm.
+     - blocks sign-off
+     - Level-shifted mirror input: follower MF in its own p-well with its
+       body on pg, unit of 4 fingers of 2 um by 1 um (W/L 8). The first-cut
+       sizing prints the four headroom margins at tt in predicted.txt. The
+       sizing test just past zero margin comes with the equation layer.
+     - zin and gain benches at ss_cold (sign-off: 95.1 Ohm, gain 1.008);
+       release1:equation_layer is pending.
+   * - DR2
+     - tt: the Zin formula without M1's drain load gives 149 Ohm where
+       ngspice gives 272 to 383 Ohm.
+     - blocks sign-off
+     - size.tcl predicts Zin with the full expression (RL, A from the real
+       Rc, ro2 and roP2). MP2 beside Rc carries most of M2's current.
+     - zin bench at the five corners (sign-off: 36.8 to 95.1 Ohm); the
+       prediction test is pending (release1:prediction_test).
+   * - DR3
+     - pd high: Rc still joins vdd to the clamped vg1 and draws 50 uA.
+     - blocks sign-off
+     - Series switch MPD opens Rc in power-down.
+     - tests/dcpath.test (the block has no DC path, the copy without MPD
+       reports one); ``orcalu dcpath`` in every ``make``; supply bench
+       (sign-off: idd_pd 0.298 uA at ff_hot).
+   * - DR4
+     - ff_hot, code 63: a constant-gm core rises 42 %, and the supply
+       reaches 103 uA.
+     - blocks sign-off
+     - The bias core references VGS over a high-resistance poly resistor,
+       and every branch is ratioed from it. Schematic runs give the core
+       current -6 % from tt to ff_hot and +29 % at ff_cold.
+     - supply bench at the five corners (sign-off: 51.6 to 85.1 uA, worst
+       at ff_cold).
+   * - DR5
+     - tt, release from code 0 to 16: 81 fC land on nd and a pulse at the
+       release loses 36 %.
+     - blocks sign-off
+     - The switches join each group to the driven line pg. The wakeup bench
+       is not written yet.
+     - preamp:spec:wake_time and wake_error are pending.
+   * - DR6
+     - The kit's library has no section for ss or ff with high or low res
+       and cap; ``.lib ss`` alone gives 325 instead of 370 Ohm/sq.
+     - breaks the flow
+     - lib/orcalu/kit.tcl assembles each corner's header from the parameter
+       files and the continuous models.
+     - tests/kit.test (sheet resistance 325, 370 and 277 Ohm/sq at the five
+       corners, ss and ff operating points equal to plain ``.lib`` runs, kit
+       nokit fails).
+   * - DR7
+     - A short on a diode or dummy unit changes no net, so LVS passes.
+     - breaks the flow
+     - The planted fault short_mirror_gate shorts the bit-0 output unit,
+       which joins gl0 to out.
+     - signoff's faults check (caught by lvs); tests/fault.test (one net
+       fewer after extraction).
+   * - DR8
+     - Operating-point capacitances leave out the overlaps (1.45 fF against
+       2.42 fF).
+     - degrades margin
+     - The tables are not built yet.
+     - release1:tables is pending.
+   * - DR9
+     - 4800 fC at tt: the input dips to 0.29 V and a small sink leaves
+       saturation.
+     - degrades margin
+     - MB1 is 28 fingers of 2 um by 1 um at 22 uA. The linearity bench that
+       prints the lowest v(in) and MB1's saturation margin is not written.
+     - preamp:spec:inl is pending.
+   * - DR10
+     - A 2 um by 1 um unit gives a code-16 spread of 2.05 %.
+     - degrades margin
+     - Units of 8 um², each its own instance in schematic and layout. The
+       match bench is not written.
+     - the gain_spread stretch row is printed as not measured in every
+       sign-off run.
+   * - DR11
+     - One run for each device, corner, L and VSB is 440 runs.
+     - degrades the CI budget
+     - The tables are not built yet.
+     - release1:tables is pending.
+   * - DR12
+     - tt at rest: MF with its body on vss leaves MD 0.10 V, and the loop
+       peaks 3.1 times near 32 MHz.
+     - blocks sign-off
+     - MF sits in deep n-well with its body on pg. C_nd follows the damping
+       rule at code 16 (1.84 pF). ngspice runs of the extracted netlist
+       peak at most 0.12 dB at code 16 and 2.05 dB at code 63 (ss_cold).
+     - preamp:spec:peaking is pending until the transfer bench exists.
+
+2 Findings of this work
+=======================
+
+The cases below failed in schematic runs while the block was first sized
+and drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F1
+     - tt: one pfet finger of 8 um and four of 2 um carry current densities
+       that differ by 60 %, because the kit's models are binned by finger
+       width. Bias ratios across unequal fingers were off by up to 14 %.
+     - blocks sign-off
+     - Every ratioed device is a whole number of 2 um fingers at equal
+       length.
+     - gain bench at the five corners (sign-off: code-16 gain 0.995 to
+       1.014).
+   * - F2
+     - ss_hot, code 16, 160 fC: with minimum gate switches pg sits at
+       0.92 V where both switch devices are near threshold, the group's gate
+       lags pg, and the exponential mirror returns 14 % less charge.
+     - blocks sign-off
+     - Each group's switch has one 2 um finger a unit, so every gate sees the
+       same time constant below 1 ns. The schematic run then gives 0.995 to
+       1.011 of the charge at 160 fC.
+     - preamp:spec:inl is pending until the linearity bench exists.
+   * - F3
+     - ff_hot, wake from pd: the bias core settled into a slow relaxation
+       oscillation with the start-up device switching.
+     - blocks sign-off
+     - A 392 fF MIM capacitor on the core's high-impedance node and a
+       start-up kill device driven from that node. Schematic runs settle
+       within 1 us at the five corners, also from a supply ramp.
+     - preamp:spec:wake_time is pending until the wakeup bench exists.
+   * - F4
+     - pd high: the power-down clamps of the bias core fought the core's own
+       devices, so the DC-path check could not decide two core nets.
+     - degrades margin
+     - A series switch in the core's follower branch, off in power-down.
+     - tests/dcpath.test and ``orcalu dcpath`` in every ``make``.
+   * - F5
+     - ff_hot: with MB1 and MBL copied from two branches of the core, the
+       mirror input's rest current fell to 0.3 uA (5.7 uA at ss_cold).
+     - blocks sign-off
+     - MB1 and MBL are ratioed from the same bias branch at equal length.
+       Schematic runs give 3.3 to 6.0 uA at the five corners.
+     - gain bench at the five corners (sign-off).
+   * - F6
+     - Mismatch: the rest current of the mirror input is the difference of
+       22 uA and 18.5 uA, ratioed from reference diodes of 2 and 4 fingers,
+       so a few percent of mismatch on either source moves it by about
+       1 uA. The plan's 1 uA at 4 sigma is not known to hold.
+     - degrades margin
+     - No fix yet. No mismatch run has been made.
+     - the gain_spread stretch row and release1:monte_carlo_make.
+   * - F7
+     - First-cut sizing (build/preamp/predicted.txt) gives Rout2·C2 of
+       23.3 ns against Zin·Cin of 0.87 ns, so the plan's stability rule fails on paper, while the
+       schematic and extracted runs show at most 2.05 dB of peaking.
+     - degrades margin
+     - The closed form misses the loading at nd. The transfer bench will
+       decide.
+     - preamp:spec:peaking and release1:prediction_test are pending.
+
+3 Second review of the plan
+===========================
+
+The second review read the plan and the specification. Its cases are listed
+below with what was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - case
+     - finding
+     - state
+   * - 1
+     - The damping rule of the mirror input holds at rest only, and large
+       pulses at code 63 ring.
+     - Still open. A schematic transient undershoots 7.7 % after 640 fC at
+       code 63 (ff_cold) and up to 3.6 % at code 16. Listed under
+       preamp:spec:peaking.
+   * - 2
+     - The sequencer has no defined return to power-down.
+     - Not built yet. The rule is in the pending row release2:sequencer.
+   * - 3
+     - The wakeup bench can miss the slowest release, at code 63.
+     - Held in a schematic run: at code 63 a 160 fC response 0.5 us after
+       the release is still far off, and within 0.1 % after 1 us. Listed
+       under preamp:spec:wake_time.
+   * - 4
+     - Gain is checked only with out at 0.9 V.
+     - Fixed. The gain bench also runs codes 16 and 63 with out at 0.6 V
+       and 1.2 V, held by own rows (sign-off: 0.983 to 1.022 at code 16,
+       3.873 to 4.026 at code 63).
+   * - 5
+     - Writing the register while awake can wake a channel with ready high.
+     - Not built yet. The rule is in the pending row release2:gain_register.
