@@ -21,7 +21,6 @@ namespace eval orcalu::layout {
         pad         0.40
         pad_gap     0.25
         well_over   0.18
-        poly_head   0.50
     }
     variable cells {}
 }
@@ -114,9 +113,6 @@ proc orcalu::layout::mos {name type w l nf {diode 0}} {
     set gap [rule strap_gap]
     set pad [rule pad]
     set pad_gap [rule pad_gap]
-
-    # narrow gates get a wide poly head for the contact
-    set head [expr {max($l, [rule poly_head])}]
 
     load $name -silent
     box values 0 0 0 0
@@ -631,22 +627,4 @@ proc orcalu::layout::route {top rows pins} {
     }
     save $top
     return [dict create width $next height $top_y rows $count risers [dict size $risers]]
-}
-
-# -----------------------------------------------------------------------------
-# Checks
-# -----------------------------------------------------------------------------
-
-proc orcalu::layout::drc_report {cell} {
-    load $cell -silent
-    select top cell
-    drc on
-    drc check
-    drc catchup
-    set count [drc list count total]
-    set lines {}
-    foreach {why boxes} [drc listall why] {
-        lappend lines "[llength $boxes] x $why"
-    }
-    return [list $count $lines]
 }
