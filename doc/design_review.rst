@@ -30,7 +30,7 @@ headers of lib/orcalu/kit.tcl, which no bench repeats yet.
        body on pg, unit of 4 fingers of 2 um by 1 um (W/L 8). The first-cut
        sizing prints the four headroom margins at tt in predicted.txt. The
        sizing test just past zero margin comes with the equation layer.
-     - zin and gain benches at ss_cold (sign-off: 95.1 Ohm, gain 1.008);
+     - zin and gain benches at ss_cold (sign-off: 107.2 Ohm, gain 1.008);
        release1:equation_layer is pending.
    * - DR2
      - tt: the Zin formula without M1's drain load gives 149 Ohm where
@@ -38,7 +38,7 @@ headers of lib/orcalu/kit.tcl, which no bench repeats yet.
      - blocks sign-off
      - size.tcl predicts Zin with the full expression (RL, A from the real
        Rc, ro2 and roP2). MP2 beside Rc carries most of M2's current.
-     - zin bench at the five corners (sign-off: 36.8 to 95.1 Ohm); the
+     - zin bench at the five corners (sign-off: 42.0 to 115.3 Ohm); the
        prediction test is pending (release1:prediction_test).
    * - DR3
      - pd high: Rc still joins vdd to the clamped vg1 and draws 50 uA.
@@ -54,7 +54,7 @@ headers of lib/orcalu/kit.tcl, which no bench repeats yet.
      - The bias core references VGS over a high-resistance poly resistor,
        and every branch is ratioed from it. Schematic runs give the core
        current -6 % from tt to ff_hot and +29 % at ff_cold.
-     - supply bench at the five corners (sign-off: 51.6 to 85.1 uA, worst
+     - supply bench at the five corners (sign-off: 55.9 to 92.1 uA, worst
        at ff_cold).
    * - DR5
      - tt, release from code 0 to 16: 81 fC land on nd and a pulse at the
@@ -110,7 +110,7 @@ headers of lib/orcalu/kit.tcl, which no bench repeats yet.
      - blocks sign-off
      - MF sits in deep n-well with its body on pg. C_nd follows the damping
        rule at code 16 (1.84 pF). ngspice runs of the extracted netlist
-       peak at most 0.12 dB at code 16 and 2.05 dB at code 63 (ss_cold).
+       peak at most 0.53 dB at code 16 and 2.84 dB at code 63 (ff_cold).
      - preamp:spec:peaking is pending until the transfer bench exists.
 
 2 Findings of this work
@@ -168,17 +168,23 @@ and drawn.
        Schematic runs give 3.3 to 6.0 uA at the five corners.
      - gain bench at the five corners (sign-off).
    * - F6
-     - Mismatch: the rest current of the mirror input is the difference of
-       22 uA and 18.5 uA, ratioed from reference diodes of 2 and 4 fingers,
-       so a few percent of mismatch on either source moves it by about
-       1 uA. The plan's 1 uA at 4 sigma is not known to hold.
+     - ff_cold and ff_hot, mismatch: the rest current of the mirror input is
+       the small difference of I1 and the bleed, and with a bleed reference
+       branch of 1.6 uA its mean less 4 sigma fell to 0.47 and 0.52 uA
+       (review case M4 below).
      - degrades margin
-     - No fix yet. No mismatch run has been made.
-     - the gain_spread stretch row and release1:monte_carlo_make.
+     - The bleed's reference branch runs at four times the core current on
+       four times the area. A rest-point mismatch run of 200 fixed seeds
+       (1 to 200), made while sizing, then gave a mean less 4 sigma of 2.20,
+       2.53 and 1.72 uA at tt, ff_cold and ff_hot (schematic with the
+       current of MP2 lowered to 6 uA; MP2 is back at 8 uA since).
+     - No committed bench repeats that run yet; the gain_spread stretch row
+       and release1:monte_carlo_make.
    * - F7
      - First-cut sizing (build/preamp/predicted.txt) gives Rout2·C2 of
-       23.3 ns against Zin·Cin of 0.87 ns, so the plan's stability rule fails on paper, while the
-       schematic and extracted runs show at most 2.05 dB of peaking.
+       23.3 ns against Zin·Cin of 0.87 ns, so the plan's stability rule
+       fails on paper, while runs of the extracted netlist peak at most
+       0.53 dB at code 16 and 2.84 dB at code 63.
      - degrades margin
      - The closed form misses the loading at nd. The transfer bench will
        decide.
@@ -214,8 +220,70 @@ below with what was run.
    * - 4
      - Gain is checked only with out at 0.9 V.
      - Fixed. The gain bench also runs codes 16 and 63 with out at 0.6 V
-       and 1.2 V, held by own rows (sign-off: 0.983 to 1.022 at code 16,
-       3.873 to 4.026 at code 63).
+       and 1.2 V, held by own rows (sign-off: 0.984 to 1.022 at code 16,
+       3.875 to 4.026 at code 63).
    * - 5
      - Writing the register while awake can wake a channel with ready high.
      - Not built yet. The rule is in the pending row release2:gain_register.
+
+4 Review of the level-shifted mirror input
+==========================================
+
+The level-shifted mirror input had one review of its own, given only the
+plan, the limits and the schematic. It worked its cases at the five corners
+with ngspice runs on the schematic, before the bleed fix of F6. Its decks
+are not part of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - M1
+     - Code 63, wake with the release at 1.5 us and ready at 2.0 us: the
+       group gates lift pg to about 1.5 V, only MFS pulls it back, and the
+       output needs 545 to 678 ns to settle. The first pulse after ready is
+       off by +1.8 % (tt), +3.3 % (ss_cold) and -32 % (ss_hot). Code 16
+       holds.
+     - blocks sign-off
+     - No fix yet. An earlier release or a switched pull-down on pg after
+       each release would serve; neither is simulated.
+     - preamp:spec:wake_time and wake_error are pending, with the code-63
+       run in their reasons.
+   * - M2
+     - 4800 fC: pg slews 1.2 to 3 mV/ns, MF cuts off, nd falls to within
+       5 to 8 mV of in, M1 leaves saturation for 54 to 151 ns and the mirror
+       peaks at 66 to 202 uA, never the 484 uA of the budgets. The charge
+       gain compresses 3 % (code 16) and 4 % (code 63), and after the pulse
+       the mirror input falls to 0.38 uA at ff_cold.
+     - degrades margin
+     - No fix yet. A feed-forward capacitor from nd to pg (an ideal 10 pF
+       in one trial) or a pull-down on pg driven by nd's fall changes the
+       architecture and needs its own review.
+     - preamp:spec:inl is pending; the linearity bench must print M1's
+       saturation margin and the least current in MF.
+   * - M3
+     - The nd, MF, pg, MD loop peaks 3.9 to 12.7 dB once the mirror carries
+       16 to 480 uA (worst ff_cold, code 63), and a pulse on a standing
+       current rings for ten half-cycles. At rest and code 16 it peaks
+       0.48 dB at most.
+     - degrades margin
+     - No fix yet (the same feed-forward path as M2). This is case 1 of the
+       second review.
+     - preamp:spec:peaking is pending.
+   * - M4
+     - Mismatch: mean less 4 sigma of the mirror input's rest current is
+       0.47 uA at ff_cold and 0.52 uA at ff_hot (400 seeds).
+     - degrades margin
+     - Fixed as F6.
+     - F6.
+   * - M5
+     - Code 63: the supply is highest at ff_cold (82.1 uA), not at ff_hot
+       (60.9 uA) where the plan budgets it.
+     - degrades margin
+     - None needed while the row holds at every corner.
+     - supply bench at the five corners.

@@ -142,16 +142,21 @@ proc preamp::size::run {spec} {
 
     # bias lines, each ratioed from one branch at equal length
     dict set sizes nb_feed  [mos pfet 0.5 $core_pmos_nf]
+    # The rest current of the mirror input is the small difference of I1 and
+    # the bleed, so the bleed's reference branch runs at pb_gain times the
+    # core current, which quarters its area-driven mismatch.
     set nb_nf 2
-    set pb_nf 4
+    set pb_gain 4
+    set pb_nf [expr {4 * $pb_gain}]
+    set nb_line $core
+    set pb_line [expr {$pb_gain * $core}]
     dict set sizes nb_diode [mos nfet 1 $nb_nf]
-    dict set sizes pb_feed  [mos nfet 1 $nb_nf]
+    dict set sizes pb_feed  [mos nfet 1 [expr {$pb_gain * $nb_nf}]]
     dict set sizes pb_diode [mos pfet 2 $pb_nf]
-    set line $core
-    dict set sizes mb1 [mos nfet 1 [fingers [expr {$nb_nf * $i1 / $line}]]]
-    dict set sizes mfs [mos nfet 1 [fingers [expr {$nb_nf * $follower / $line}]]]
-    dict set sizes mbl [mos pfet 2 [fingers [expr {$pb_nf * $bleed / $line}]]]
-    dict set sizes mp2 [mos pfet 2 [fingers [expr {$pb_nf * $p2 / $line}]]]
+    dict set sizes mb1 [mos nfet 1 [fingers [expr {$nb_nf * $i1 / $nb_line}]]]
+    dict set sizes mfs [mos nfet 1 [fingers [expr {$nb_nf * $follower / $nb_line}]]]
+    dict set sizes mbl [mos pfet 2 [fingers [expr {$pb_nf * $bleed / $pb_line}]]]
+    dict set sizes mp2 [mos pfet 2 [fingers [expr {$pb_nf * $p2 / $pb_line}]]]
 
     # input stage and regulator
     dict set sizes m1  [mos nfet 0.25 4]
@@ -220,7 +225,7 @@ proc preamp::size::predict {sizes bias spec vx r_core cpg c_nd gm_md gm_mf} {
     set gain16 [expr {$follower_gain * $gm_md / ($follower_gain * $gm_md + $gds_bl + $gds_md)}]
 
     set output63 [expr {$rest * ((1 << $bits) - 1) / double($units)}]
-    set idd [expr {4.0 * $core + $i1 + $i2 + $follower + $output63}]
+    set idd [expr {7.0 * $core + $i1 + $i2 + $follower + $output63}]
 
     # headroom at rest, nd above the input stage
     set vin [expr {[param nfet vt] + [vov nfet [ic nfet $i2 [squares $m2]]]}]
