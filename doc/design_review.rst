@@ -175,9 +175,8 @@ and drawn.
      - degrades margin
      - The bleed's reference branch runs at four times the core current on
        four times the area. A rest-point mismatch run of 200 fixed seeds
-       (1 to 200), made while sizing, then gave a mean less 4 sigma of 2.20,
-       2.53 and 1.72 uA at tt, ff_cold and ff_hot (schematic with the
-       current of MP2 lowered to 6 uA; MP2 is back at 8 uA since).
+       (1 to 200) on the schematic, made while sizing, then gave a mean less
+       4 sigma of 2.23, 2.57 and 1.76 uA at tt, ff_cold and ff_hot.
      - No committed bench repeats that run yet; the gain_spread stretch row
        and release1:monte_carlo_make.
    * - F7

@@ -249,7 +249,8 @@ test kit-3.1 {the header of ss_cold takes ss fets and high res and cap} -body {
     }] [regexp -line {^\.temp -40$} $header] [regexp -line {^\.param vdd=1.71$} $header]
 } -result [list [list \
     parameters_fet_ss.spice parameters_res_high.spice parameters_cap_high.spice \
-    models_global.spice models_fet.spice models_resistors.spice models_capacitors.spice] 1 1]
+    models_global.spice models_fet.spice models_resistors.spice models_capacitors.spice \
+    sky130_fd_pr__model__res.model.spice] 1 1]
 
 test kit-3.2 {every process and res and cap value gives a header} -body {
     set count 0

@@ -95,15 +95,12 @@ proc preamp::size::fingers {value} {
 
 proc preamp::size::run {spec} {
     variable finger
-    variable res_sheet
-    variable res_head
     variable res_width
     variable mim_density
     variable follower_gain
-    variable vdd
 
     foreach key {core_ua i1_ua mirror_rest_ua p2_ua follower_ua unit_wl unit_l
-                 input_units bits detector_pf peak_ua zin_target_ohm} {
+                 input_units bits detector_pf peak_ua} {
         if {![dict exists $spec $key]} {
             error "specification lacks '$key'"
         }
@@ -140,11 +137,11 @@ proc preamp::size::run {spec} {
     dict set sizes core_pmos [mos pfet 0.5 $core_pmos_nf]
     dict set sizes core_cap [dict create kind cap w 14 l 14]
 
-    # bias lines, each ratioed from one branch at equal length
+    # Bias lines are ratioed from one branch at equal length.  The rest
+    # current of the mirror input is the small difference of I1 and the
+    # bleed, so the bleed's reference branch runs at pb_gain times the core
+    # current, which quarters its area-driven mismatch.
     dict set sizes nb_feed  [mos pfet 0.5 $core_pmos_nf]
-    # The rest current of the mirror input is the small difference of I1 and
-    # the bleed, so the bleed's reference branch runs at pb_gain times the
-    # core current, which quarters its area-driven mismatch.
     set nb_nf 2
     set pb_gain 4
     set pb_nf [expr {4 * $pb_gain}]

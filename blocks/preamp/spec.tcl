@@ -2,14 +2,11 @@
 # spec.tcl   default specification of the charge preamplifier
 # =============================================================================
 
-# Rows, limits and corners are read from the locked limits file.  The
-# values below are design targets that the sizing holds inside those limits.
+# Design targets of the first-cut sizing, which works at tt.  The rows and
+# corners that the block must meet are in signoff/preamp.limits.toml.
 set spec {
-    limits           signoff/preamp.limits.toml
-
     detector_pf      10.0
     peak_ua          484.0
-    zin_target_ohm   150.0
 
     core_ua          1.6
     i1_ua            22.0
