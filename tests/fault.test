@@ -23,11 +23,10 @@ proc copy_project {folder} {
     return $folder
 }
 
-proc layout_nets {folder} {
+proc extracted {folder} {
     exec tclsh [file join $folder bin orcalu] layout preamp
-    set text [orcalu::extract::spice [file join $folder build preamp preamp.gds] preamp \
+    return [orcalu::extract::spice [file join $folder build preamp preamp.gds] preamp \
         [file join $folder build extract]]
-    return [orcalu::extract::nets $text]
 }
 
 # -----------------------------------------------------------------------------
@@ -49,16 +48,12 @@ test fault-1.2 {the short_mirror_gate patch applies to a copy} -body {
 } -match glob -result "*patching file blocks/preamp/layout.tcl*"
 
 test fault-1.3 {the patched layout extracts with one net fewer, gl0 joined to out} -body {
-    set good_nets [layout_nets $good]
-    set fault_nets [layout_nets $fault]
-    expr {[llength $good_nets] - [llength $fault_nets]}
+    set good_text [extracted $good]
+    set fault_text [extracted $fault]
+    expr {[llength [orcalu::extract::nets $good_text]] - [llength [orcalu::extract::nets $fault_text]]}
 } -result 1
 
 test fault-1.4 {the patched layout keeps every device of the good one} -body {
-    set good_text [orcalu::extract::spice [file join $good build preamp preamp.gds] preamp \
-        [file join $good build extract]]
-    set fault_text [orcalu::extract::spice [file join $fault build preamp preamp.gds] preamp \
-        [file join $fault build extract]]
     expr {[regexp -all -line {^X} $good_text] == [regexp -all -line {^X} $fault_text]}
 } -result 1
 

@@ -60,11 +60,6 @@ proc orcalu::layout::square {layer x y half} {
 # pad leaves a notch beside its wire.
 proc orcalu::layout::via {kind x y} {
     switch -- $kind {
-        mcon {
-            square viali $x $y 0.085
-            square locali $x $y 0.085
-            rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-        }
         via1 {
             square via1 $x $y 0.13
             rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
@@ -137,9 +132,9 @@ proc orcalu::layout::mos {name type w l nf {diode 0}} {
     # gate contact at the bar's left end
     set gcx [expr {$bar_x0 + $pad / 2.0}]
     set gcy [expr {($bar_lo + $bar_hi) / 2.0}]
-    rect polycont [expr {$gcx - 0.085}] [expr {$gcy - 0.085}] [expr {$gcx + 0.085}] [expr {$gcy + 0.085}]
+    square polycont $gcx $gcy 0.085
     rect locali [expr {$gcx - 0.165}] [expr {$gcy - 0.085}] [expr {$gcx + 0.165}] [expr {$gcy + 0.085}]
-    rect viali [expr {$gcx - 0.085}] [expr {$gcy - 0.085}] [expr {$gcx + 0.085}] [expr {$gcy + 0.085}]
+    square viali $gcx $gcy 0.085
     # the gate pad runs right up to the first drain column
     set pad_right [expr {$x0 + $l + 1.5 * $sd - 0.265}]
     rect metal1 0.1 [expr {$gcy - 0.145}] $pad_right [expr {$gcy + 0.145}]
@@ -160,10 +155,6 @@ proc orcalu::layout::mos {name type w l nf {diode 0}} {
         }
     }
     set left [expr {$x0 + $sd / 2.0 - [rule m1_wide] / 2.0}]
-    set right [expr {$x0 + $nf * ($l + $sd) + $sd / 2.0 + [rule m1_wide] / 2.0}]
-    rect metal1 $left 0 $right $strap
-    rect metal1 $left $drain_lo $right $drain_hi
-
     if {$diode} {
         rect metal1 [expr {$gcx - 0.145}] $gcy [expr {$gcx + 0.145}] $drain_hi
         rect metal1 [expr {$gcx - 0.145}] $drain_lo $left $drain_hi
@@ -351,7 +342,6 @@ proc orcalu::layout::island {name device} {
 
     load $name -silent
     box values 0 0 0 0
-    box values [expr {round($dx0 / 0.005)}] [expr {round($dy0 / 0.005)}] 0 0
     box position [snap $dx0]um [snap $dy0]um
     getcell [dict get $device name]
     box position [snap [expr {$dx0 + [dict get $device width]}]]um [snap $dy0]um
@@ -409,6 +399,11 @@ proc orcalu::layout::island {name device} {
 # vdd) or x for rows without taps.  An item is {instance geometry nets},
 # nets mapping each terminal to its net.  Groups are cut into rows no wider
 # than width, with a tap at the start of a row and after every tap_pitch.
+proc orcalu::layout::tap_item {kind number} {
+    set geometry [tap tap_$kind [expr {$kind eq "n" ? "nfet" : "pfet"}] 2.0]
+    return [list tap$number $geometry [dict create b [expr {$kind eq "n" ? "vss" : "vdd"}]]]
+}
+
 proc orcalu::layout::rows {groups width tap_pitch} {
     set rows {}
     set taps 0
@@ -421,16 +416,16 @@ proc orcalu::layout::rows {groups width tap_pitch} {
             set item_w [dict get [lindex $item 1] width]
             if {$used > 0 && $used + $item_w > $width} {
                 if {$kind ne "x"} {
-                    lappend row [list tap[incr taps] $tap [dict create b [expr {$kind eq "n" ? "vss" : "vdd"}]]]
+                    lappend row [tap_item $kind [incr taps]]
                 }
                 lappend rows [list $kind $row]
                 set row {}
                 set used 0.0
             }
             if {$kind ne "x" && ($used == 0 || $since + $item_w > $tap_pitch)} {
-                set tap [tap tap_$kind [expr {$kind eq "n" ? "nfet" : "pfet"}] 2.0]
-                lappend row [list tap[incr taps] $tap [dict create b [expr {$kind eq "n" ? "vss" : "vdd"}]]]
-                set used [expr {$used + [dict get $tap width]}]
+                set tap [tap_item $kind [incr taps]]
+                lappend row $tap
+                set used [expr {$used + [dict get [lindex $tap 1] width]}]
                 set since 0.0
             }
             lappend row $item
@@ -439,7 +434,7 @@ proc orcalu::layout::rows {groups width tap_pitch} {
         }
         if {[llength $row]} {
             if {$kind ne "x"} {
-                lappend row [list tap[incr taps] $tap [dict create b [expr {$kind eq "n" ? "vss" : "vdd"}]]]
+                lappend row [tap_item $kind [incr taps]]
             }
             lappend rows [list $kind $row]
         }
