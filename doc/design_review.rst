@@ -286,3 +286,47 @@ are not part of the project.
      - degrades margin
      - None needed while the row holds at every corner.
      - supply bench at the five corners.
+
+5 Fault draw
+============
+
+A draw of 24 single-device faults on the schematic (seed 20261222: a
+1 Ohm short from drain to source or from gate to drain, or one device at
+half width) was judged against the rows of the five corners, and three
+faults were reported as surviving. The draw was not repeated here. Each
+survivor is listed below with what was run on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - xmg2_2 at half width: the code-63 gain moves 0.8 % and the step at
+       code 4 half an LSB, inside every binding row.
+     - test gap
+     - None yet. Only the stretch row dnl sees it, and the gain bench does
+       not print dnl_lsb yet.
+     - draw:bit2_unit_half is pending.
+   * - D2
+     - xrc_r1, xrc_r3 or xrc_r4 shorted: Zin rises to 121 Ohm at ss_hot,
+       inside the 200 Ohm row.
+     - test gap
+     - None yet.
+     - draw:rc_segment_short is pending.
+   * - D3
+     - xnbn5 shorted from drain to source, reported as having no static
+       effect.
+     - none
+     - Not a survivor. With the short, the bit-5 NAND no longer cuts its
+       pull-down in power-down, so xnbp5 and xnan5 fight over enb5 whenever
+       g5 is high. Schematic runs of the supply bench (code 63) with 1 Ohm
+       from ns5 to vss, made for this table through the job pool, draw
+       95.1 uA (ss_cold) to 183.7 uA (ff_hot) powered down, against
+       0.0002 to 0.298 uA without the short.
+     - The idd_pd row (1 uA) at every corner, so the row left the pending
+       list.

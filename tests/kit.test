@@ -138,32 +138,41 @@ proc plain_lib_deck {section} {
 # Runs
 # -----------------------------------------------------------------------------
 
+set sheet_figures {}
+foreach w $sheet_widths {
+    foreach l $sheet_lengths {
+        lappend sheet_figures r_w${w}_l$l
+    }
+}
+set fet_figures [concat {*}[lmap name [dict keys $fets] {list id_$name gm_$name}]]
+
 set corners [limits_corners $limits]
 set jobs {}
 foreach corner $corners {
     dict set corner temp 30
     set name [dict get $corner name]
     set title "* res_high_po sheet, corner $name at 30 C"
-    lappend jobs [list [file join $runs sheet_$name] [orcalu::sim::deck $title $corner [sheet_body]]]
+    lappend jobs [list [file join $runs sheet_$name] \
+        [orcalu::sim::deck $title $corner [sheet_body]] $sheet_figures]
 }
 foreach process {ss ff} {
     set corner [dict create name ${process}_typical process $process vdd 1.80 temp 27]
     lappend jobs [list [file join $runs fet_${process}_header] \
-        [orcalu::sim::deck "* fets, header of $process" $corner [fet_body]]]
-    lappend jobs [list [file join $runs fet_${process}_lib] [plain_lib_deck $process]]
+        [orcalu::sim::deck "* fets, header of $process" $corner [fet_body]] $fet_figures]
+    lappend jobs [list [file join $runs fet_${process}_lib] [plain_lib_deck $process] $fet_figures]
 }
-set outputs {}
-if {[catch {orcalu::pool::run $jobs} outputs]} {
-    set run_error $outputs
-    set outputs {}
+set results {}
+if {[catch {orcalu::pool::run $jobs} results]} {
+    set run_error $results
+    set results {}
 }
 
 proc figures {name} {
     set folder [file join $::runs $name]
-    if {![dict exists $::outputs $folder]} {
+    if {![dict exists $::results $folder]} {
         error "no run $name: [expr {[info exists ::run_error] ? $::run_error : {}}]"
     }
-    return [orcalu::sim::figures [dict get $::outputs $folder]]
+    return [dict get $::results $folder]
 }
 
 # Figures of two runs that are not within tolerance, as name and both values
@@ -234,7 +243,7 @@ test kit-2.3 {the ss header is off the library's ff section} -body {
 
 test kit-2.4 {the figures are drain current and gm of four devices} -body {
     lsort [dict keys [figures fet_ss_header]]
-} -result [lsort [concat {*}[lmap name [dict keys $fets] {list id_$name gm_$name}]]]
+} -result [lsort $fet_figures]
 
 # -----------------------------------------------------------------------------
 # Header

@@ -115,9 +115,12 @@ proc orcalu::pool::limit {} {
     return $workers
 }
 
+# ngspice goes on after many errors and still exits 0, so its output is
+# searched for them.  A failed measure prints "meas ... failed!" on its own.
 proc orcalu::pool::failure {output status} {
     foreach line [split $output \n] {
-        if {[regexp {Error|error:|Simulation interrupted} $line]} {
+        if {[regexp {Error|Fatal|error:|Simulation interrupted} $line]
+                || [regexp -nocase {^\s*\.?meas\s.*\sfailed!\s*$} $line]} {
             return [string trim $line]
         }
     }
@@ -130,23 +133,27 @@ proc orcalu::pool::failure {output status} {
     return ""
 }
 
+# A job is a run folder, a deck and the names of the figures it must
+# print.  The result holds each folder's figures.
 proc orcalu::pool::run {jobs} {
     variable batches
     set limit [limit]
 
     set folders {}
     foreach job $jobs {
-        if {[llength $job] != 2 || [lindex $job 0] eq ""} {
-            error "a job is a pair of run folder and deck, got '[string range $job 0 60]'"
+        lassign $job folder deck names
+        if {[llength $job] != 3 || $folder eq "" || ![llength $names]} {
+            error "a job is a run folder, a deck and the figures it prints,\
+                got '[string range $job 0 60]'"
         }
-        set folder [lindex $job 0]
         if {[file normalize $folder] in [lmap name $folders {file normalize $name}]} {
             error "run folder $folder is given to two jobs"
         }
         lappend folders $folder
+        set expected($folder) $names
     }
     foreach job $jobs {
-        prepare {*}$job
+        prepare {*}[lrange $job 0 1]
     }
 
     set batch [incr batches]
@@ -164,14 +171,19 @@ proc orcalu::pool::run {jobs} {
             }
         }
 
-        set outputs [dict create]
+        set results [dict create]
         set failures {}
         foreach folder $folders {
-            dict set outputs $folder $state(output,$folder)
-            set reason [failure $state(output,$folder) $state(status,$folder)]
+            set output $state(output,$folder)
+            set reason [failure $output $state(status,$folder)]
+            if {$reason eq "" && [catch {orcalu::sim::figures $output $expected($folder)} figures]} {
+                set reason $figures
+            }
             if {$reason ne ""} {
                 lappend failures "  $folder: $reason"
+                continue
             }
+            dict set results $folder $figures
         }
     } finally {
         unset state
@@ -180,5 +192,5 @@ proc orcalu::pool::run {jobs} {
         set count "[llength $failures] of [llength $folders] runs"
         error "ngspice failed in $count:\n[join $failures \n]"
     }
-    return $outputs
+    return $results
 }

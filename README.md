@@ -48,5 +48,5 @@ The folders follow the flow, one folder a concern.
 | blocks/preamp/ | specification, sizing, schematic writer, bench templates and layout generator |
 | views/preamp/ | the committed schematic and bench decks, generated |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tcltest files, their own cases, and the planted faults |
+| tests/ | tcltest files, their own cases, fixtures from elsewhere, and the planted faults |
 | doc/ | the design review |
