@@ -16,12 +16,14 @@ BENCHES := $(wildcard blocks/$(BLOCK)/benches/*.sp)
 .PHONY: all size views layout commit-views test signoff clean
 
 all: $(VIEWS) $(GDS)
+	@echo
+	@cat $(BUILD)/margins.txt
 
 size: $(SIZES)
 views: $(VIEWS)
 layout: $(GDS)
 
-$(SIZES): blocks/$(BLOCK)/spec.tcl blocks/$(BLOCK)/size.tcl $(LIB)
+$(SIZES): blocks/$(BLOCK)/spec.tcl blocks/$(BLOCK)/size.tcl signoff/$(BLOCK).limits.toml $(LIB)
 	$(ORCALU) size $(BLOCK)
 
 $(VIEWS): $(SIZES) blocks/$(BLOCK)/netlist.tcl blocks/$(BLOCK)/benches.tcl $(BENCHES) $(LIB)

@@ -16,7 +16,7 @@ proc copy_project {folder} {
     global root
     file delete -force $folder
     file mkdir $folder
-    foreach part {bin lib blocks} {
+    foreach part {bin lib blocks signoff} {
         file copy [file join $root $part] [file join $folder $part]
     }
     exec tclsh [file join $folder bin orcalu] size preamp

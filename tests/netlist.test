@@ -203,7 +203,8 @@ test netlist-1.5 {the committed benches equal their filled templates} -body {
     set differ {}
     foreach bench $preamp::benches::names {
         set text [orcalu::netlist::bench \
-            [file join $root blocks preamp benches $bench.sp] [preamp::benches::fields $bench]]
+            [file join $root blocks preamp benches $bench.sp] \
+            [preamp::benches::fields $bench [dict get [orcalu::sizes::read $sizes] spec]]]
         set lines [split [slurp [file join $root views preamp benches $bench.spice]] \n]
         # title, then the two lines of the banner
         set committed [join [lreplace $lines 1 2] \n]

@@ -36,9 +36,16 @@ proc preamp::benches::gain_fields {} {
     return [dict create CODES [join $lines \n] OUTPUT [join $output \n]]
 }
 
-proc preamp::benches::fields {name} {
+# The detector model of a bench follows the specification that the sizes
+# were made from.
+proc preamp::benches::fields {name spec} {
+    if {![dict exists $spec detector_pf]} {
+        error "bench $name: the sizes hold no detector_pf; run `orcalu size preamp` again"
+    }
+    set detector [dict create DETECTOR_PF [format %g [dict get $spec detector_pf]]]
     switch -- $name {
-        gain    { return [gain_fields] }
+        gain    { return [dict merge [gain_fields] $detector] }
+        supply  { return $detector }
         default { return {} }
     }
 }

@@ -2,10 +2,10 @@
 # layout.tcl   Magic layout generator of the charge preamplifier
 # =============================================================================
 
-# Run by `orcalu layout preamp` inside Magic.  Draws the block from
-# build/preamp/sizes.tcl alone and writes build/preamp/preamp.gds.  The
-# connections below are written here apart from the schematic writer, so
-# that LVS compares two descriptions.
+# Sourced by `orcalu layout preamp` inside Magic, which then calls main.
+# Draws the block from build/preamp/sizes.tcl alone and writes its cells and
+# preamp.gds into the folder given.  The connections below are written here
+# apart from the schematic writer, so that LVS compares two descriptions.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root lib orcalu sizes.tcl]
@@ -161,21 +161,22 @@ proc preamp::layout::groups {sizes} {
 # Main
 # -----------------------------------------------------------------------------
 
-proc preamp::layout::main {root} {
+proc preamp::layout::main {root folder} {
     variable row_width
     variable tap_pitch
     variable pins
-    set build [file join $root build preamp]
-    set sizes [dict get [orcalu::sizes::read [file join $build sizes.tcl]] sizes]
 
-    # Magic would load cells left by an earlier run and draw over them
+    # a kit that Magic could not load leaves it on its own minimum technology
+    set technology [tech name]
+    if {$technology ne "sky130A"} {
+        error "Magic loaded the technology $technology, not sky130A"
+    }
+    set sizes [dict get [orcalu::sizes::read [file join $root build preamp sizes.tcl]] sizes]
+
     drc off
     snap internal
-    file mkdir $build
-    cd $build
-    foreach stale [glob -nocomplain *.mag] {
-        file delete $stale
-    }
+    file mkdir $folder
+    cd $folder
     set rows [orcalu::layout::rows [groups $sizes] $row_width $tap_pitch]
     set result [orcalu::layout::route preamp $rows $pins]
     load preamp
@@ -183,11 +184,4 @@ proc preamp::layout::main {root} {
     expand
     gds write preamp.gds
     puts "orcalu layout: [format %.1f [dict get $result width]] um by [format %.1f [dict get $result height]] um, [dict get $result rows] rows"
-}
-
-if {[catch {preamp::layout::main $root} message]} {
-    puts "orcalu layout error: $message"
-    puts $::errorInfo
-} else {
-    puts "orcalu layout done"
 }

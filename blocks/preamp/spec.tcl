@@ -3,7 +3,9 @@
 # =============================================================================
 
 # Design targets of the first-cut sizing, which works at tt.  The rows and
-# corners that the block must meet are in signoff/preamp.limits.toml.
+# corners that the block must meet are in signoff/preamp.limits.toml, and
+# the range of each key is in size.tcl.  input_units and bits are fixed by
+# the drawn mirror.
 set spec {
     detector_pf      10.0
     peak_ua          484.0

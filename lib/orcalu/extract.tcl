@@ -9,6 +9,7 @@ proc orcalu::extract::spice {gds cell folder} {
     if {![file readable $gds]} {
         error "extract: GDS $gds is missing or unreadable"
     }
+    set rc [orcalu::kit::magic_rc]
     set gds [file normalize $gds]
     file mkdir $folder
     set script [file join $folder extract.tcl]
@@ -27,7 +28,6 @@ proc orcalu::extract::spice {gds cell folder} {
         "quit -noprompt"] \n]
     close $channel
 
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set here [pwd]
     cd $folder
     set status [catch {exec magic -dnull -noconsole -rcfile $rc extract.tcl < /dev/null} log]

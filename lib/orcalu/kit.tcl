@@ -37,8 +37,11 @@ namespace eval orcalu::kit {
 # -----------------------------------------------------------------------------
 
 proc orcalu::kit::root {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
+    }
+    if {$::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is empty"
     }
     return $::env(PDK_ROOT)
 }
@@ -49,6 +52,20 @@ proc orcalu::kit::continuous {{kit sky130A}} {
         error "kit $kit has no continuous models under PDK_ROOT ($folder)"
     }
     return $folder
+}
+
+# The kit's startup file for Magic, which loads the technology file beside it.
+proc orcalu::kit::magic_rc {{kit sky130A}} {
+    set folder [file join [root] $kit libs.tech magic]
+    set rc     [file join $folder $kit.magicrc]
+    set tech   [file join $folder $kit.tech]
+    if {![file isfile $rc]} {
+        error "kit $kit has no Magic startup file under PDK_ROOT ($rc)"
+    }
+    if {![file isfile $tech]} {
+        error "kit $kit has no Magic technology file under PDK_ROOT ($tech)"
+    }
+    return $rc
 }
 
 proc orcalu::kit::device {kind} {

@@ -12,8 +12,9 @@ namespace eval orcalu::sizes {
 }
 
 # A sizes file is Tcl that sets the dict 'sizes' (device name to its kind
-# and dimensions) and the dict 'bias' (branch currents).  It is read in a
-# safe interpreter, so it can set variables but do nothing else.
+# and dimensions), the dict 'bias' (branch currents) and the dict 'spec'
+# (the targets it was sized from).  It is read in a safe interpreter, so it
+# can set variables but do nothing else.
 proc orcalu::sizes::read {path} {
     variable keys
     if {![file readable $path]} {
@@ -32,9 +33,11 @@ proc orcalu::sizes::read {path} {
             error "sizes file $path sets no 'sizes'"
         }
         set sizes [$interp eval {set sizes}]
-        set bias {}
-        if {[$interp eval {info exists bias}]} {
-            set bias [$interp eval {set bias}]
+        foreach name {bias spec} {
+            set $name {}
+            if {[$interp eval [list info exists $name]]} {
+                set $name [$interp eval [list set $name]]
+            }
         }
     } finally {
         interp delete $interp
@@ -66,7 +69,10 @@ proc orcalu::sizes::read {path} {
             error "sizes file $path: device $name has count '[dict get $device count]'"
         }
     }
-    return [dict create sizes $sizes bias $bias]
+    if {[catch {dict size $spec}]} {
+        error "sizes file $path: 'spec' is not a dict"
+    }
+    return [dict create sizes $sizes bias $bias spec $spec]
 }
 
 proc orcalu::sizes::device {sizes name} {
@@ -81,7 +87,7 @@ proc orcalu::sizes::snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
-proc orcalu::sizes::write {path header sizes bias} {
+proc orcalu::sizes::write {path header sizes bias {spec {}}} {
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel $header
@@ -95,5 +101,12 @@ proc orcalu::sizes::write {path header sizes bias} {
         puts $channel [format "    %-8s %s" $name $value]
     }
     puts $channel "}"
+    if {[dict size $spec]} {
+        puts $channel "\nset spec {"
+        dict for {name value} $spec {
+            puts $channel [format "    %-16s %s" $name $value]
+        }
+        puts $channel "}"
+    }
     close $channel
 }

@@ -128,3 +128,108 @@ proc orcalu::spec::corner {path name} {
     }
     error "$path has no corner '$name'"
 }
+
+# -----------------------------------------------------------------------------
+# Design targets of a block
+# -----------------------------------------------------------------------------
+
+# A block's spec.tcl sets the dict 'spec' in a safe interpreter.  Each key
+# of schema gives the range that the block's generators can draw:
+# min, max, unit, and optionally integer 1, grid (a step the value must be a
+# multiple of) and why (said when a value is refused).
+proc orcalu::spec::targets {path schema} {
+    if {![file readable $path]} {
+        error "specification $path is missing or unreadable"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+
+    set start [open_line $text]
+    if {$start} {
+        error "specification $path cannot be read: the command on line $start\
+            has a brace, bracket or quote that is never closed"
+    }
+    set interp [interp create -safe]
+    try {
+        if {[catch {$interp eval $text} message]} {
+            error "specification $path cannot be read: $message"
+        }
+        if {![$interp eval {info exists spec}]} {
+            error "specification $path sets no 'spec'"
+        }
+        set spec [$interp eval {set spec}]
+    } finally {
+        interp delete $interp
+    }
+
+    if {[catch {llength $spec} count] || $count % 2} {
+        error "specification $path: 'spec' is not a list of keys and values"
+    }
+    set targets [dict create]
+    foreach {key value} $spec {
+        if {![dict exists $schema $key]} {
+            error "specification $path: unknown key '$key' (keys: [join [dict keys $schema] {, }])"
+        }
+        if {[dict exists $targets $key]} {
+            error "specification $path: key '$key' is given twice"
+        }
+        dict set targets $key [target $path $key $value [dict get $schema $key]]
+    }
+    foreach key [dict keys $schema] {
+        if {![dict exists $targets $key]} {
+            error "specification $path lacks '$key' ([range [dict get $schema $key]])"
+        }
+    }
+    return $targets
+}
+
+proc orcalu::spec::range {rule} {
+    dict with rule {}
+    if {$min == $max} {
+        return [string trim "exactly $min $unit"]
+    }
+    return [string trim "from $min to $max $unit"]
+}
+
+# The line on which an unclosed command starts, or 0 when the text is
+# complete Tcl.
+proc orcalu::spec::open_line {text} {
+    set chunk ""
+    set start 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {$chunk eq ""} {
+            set start $number
+        }
+        append chunk $line \n
+        if {[info complete $chunk]} {
+            set chunk ""
+        }
+    }
+    return [expr {$chunk eq "" ? 0 : $start}]
+}
+
+proc orcalu::spec::target {path key value rule} {
+    set where "specification $path: $key = '$value'"
+    set allowed [range $rule]
+    set integer [expr {[dict exists $rule integer] && [dict get $rule integer]}]
+    if {![orcalu::sim::finite $value]} {
+        error "$where is not a finite number; it must be $allowed"
+    }
+    if {$integer && ![string is entier -strict $value]} {
+        error "$where is not an integer; it must be $allowed"
+    }
+    if {$value < [dict get $rule min] || $value > [dict get $rule max]} {
+        set why [expr {[dict exists $rule why] ? " ([dict get $rule why])" : ""}]
+        error "$where is outside the range the generators can draw, $allowed$why"
+    }
+    if {[dict exists $rule grid]} {
+        set grid [dict get $rule grid]
+        if {abs(round($value / $grid) * $grid - $value) > 1e-9} {
+            error "$where is off the $grid [dict get $rule unit] grid; it must be $allowed"
+        }
+    }
+    return $value
+}

@@ -1,4 +1,4 @@
-* gain: current gain at 100 kHz for every code, 10 pF detector
+* gain: current gain at 100 kHz for every code, @@DETECTOR_PF@@ pF detector
 
 vdd  vdd 0 {vdd}
 vpd  pd  0 0
@@ -10,7 +10,7 @@ vg4  g4  0 0
 vg5  g5  0 0
 vout out 0 0.9
 idet in 0 dc 0 ac 1
-cdet in 0 10p
+cdet in 0 @@DETECTOR_PF@@p
 
 xdut vdd 0 in out pd g0 g1 g2 g3 g4 g5 preamp
 

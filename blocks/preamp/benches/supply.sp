@@ -1,4 +1,4 @@
-* supply: supply current at code 63, awake and powered down
+* supply: supply current at code 63, awake and powered down, @@DETECTOR_PF@@ pF detector
 
 vdd  vdd 0 {vdd}
 vpd  pd  0 0
@@ -10,7 +10,7 @@ vg4  g4  0 {vdd}
 vg5  g5  0 {vdd}
 vout out 0 0.9
 idet in 0 dc 0
-cdet in 0 10p
+cdet in 0 @@DETECTOR_PF@@p
 
 xdut vdd 0 in out pd g0 g1 g2 g3 g4 g5 preamp
 

@@ -1,0 +1,286 @@
+# =============================================================================
+# trial.test   specification files run through the command line
+# =============================================================================
+
+package require tcltest
+namespace import tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require orcalu
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set runs  [file join $root build tests trial]
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A copy of what `make` reads, built once.
+proc copy_project {folder} {
+    global root
+    file delete -force $folder
+    file mkdir $folder
+    foreach part {bin lib blocks signoff Makefile} {
+        file copy [file join $root $part] [file join $folder $part]
+    }
+    return $folder
+}
+
+# Exit status and output, stdout and stderr together.
+proc run {folder args} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec {*}$args 2>@1} output options]
+    cd $here
+    if {!$status} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        error "cannot run '$args': $output"
+    }
+    regsub {\nchild process exited abnormally$} $output "" output
+    return [list [lindex $code 2] $output]
+}
+
+proc orcalu {folder args} {
+    return [run $folder tclsh bin/orcalu {*}$args]
+}
+
+# Every file under build/preamp with its bytes.
+proc outputs {folder} {
+    set digests [dict create]
+    set pending [list [file join $folder build preamp]]
+    while {[llength $pending]} {
+        set pending [lassign $pending directory]
+        foreach path [lsort [glob -nocomplain -directory $directory *]] {
+            if {[file isdirectory $path]} {
+                lappend pending $path
+            } else {
+                set channel [open $path rb]
+                dict set digests [file tail $directory]/[file tail $path] [read $channel]
+                close $channel
+            }
+        }
+    }
+    return $digests
+}
+
+proc use_spec {folder case} {
+    global cases
+    file copy -force [file join $cases $case] [file join $folder blocks preamp spec.tcl]
+}
+
+proc default_spec {folder} {
+    global root
+    file copy -force [file join $root blocks preamp spec.tcl] [file join $folder blocks preamp spec.tcl]
+}
+
+set project [copy_project [file join $runs project]]
+lassign [run $project make --no-print-directory] made made_output
+set before [outputs $project]
+
+# -----------------------------------------------------------------------------
+# Default specification
+# -----------------------------------------------------------------------------
+
+test trial-1.1 {make builds the default specification} -body {
+    list $made [dict exists $before preamp/sizes.tcl] [dict exists $before preamp/preamp.gds]
+} -result {0 1 1}
+
+test trial-1.2 {make ends with the predicted figures beside their limits} -body {
+    set lines [split [string trim $made_output] \n]
+    set table [lrange $lines end-11 end]
+    list [string match "predicted figures of the preamplifier at tt*" [lindex $table 0]] \
+        [llength [lsearch -all -regexp $table {^(zin_1mhz_ohm|gain_code16|idd_active_ua) .* row }]] \
+        [llength [lsearch -all -regexp $table {^margin_\w+_v .* headroom$}]] \
+        [lindex $lines end]
+} -result {1 3 4 {The other predicted figures are in build/preamp/predicted.txt.}}
+
+test trial-1.3 {the table's margins are the limits less the predicted figures} -body {
+    set predicted [dict create]
+    foreach line [split [slurp [file join $project build preamp predicted.txt]] \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)$} $line -> name value]} {
+            dict set predicted $name $value
+        }
+    }
+    set margins [dict create]
+    foreach line [split [slurp [file join $project build preamp margins.txt]] \n] {
+        if {[regexp {^(\w+)\s+(\S+)\s+.*\s(\S+)\s+(row \w+|headroom)$} $line -> name value margin]} {
+            dict set margins $name $margin
+        }
+    }
+    list [expr {abs([dict get $margins idd_active_ua] - (100 - [dict get $predicted idd_active_ua])) < 0.01}] \
+        [expr {abs([dict get $margins zin_1mhz_ohm] - (200 - [dict get $predicted zin_1mhz_ohm])) < 0.1}] \
+        [expr {abs([dict get $margins gain_code16] - ([dict get $predicted gain_code16] - 0.95)) < 1e-4}] \
+        [expr {[dict get $margins margin_pg_peak_v] == [dict get $predicted margin_pg_peak_v]}]
+} -result {1 1 1 1}
+
+# -----------------------------------------------------------------------------
+# Refused specifications
+# -----------------------------------------------------------------------------
+
+# Each case must exit 1 with one line naming the key or path and leave every
+# earlier build output as it was.
+set refused {
+    spec_misspelt_key.tcl          {*blocks/preamp/spec.tcl: unknown key 'detecter_pf'*}
+    spec_missing_key.tcl           {*blocks/preamp/spec.tcl lacks 'peak_ua' (from 10 to 5000 uA)}
+    spec_duplicate_key.tcl         {*blocks/preamp/spec.tcl: key 'core_ua' is given twice}
+    spec_odd_list.tcl              {*blocks/preamp/spec.tcl: 'spec' is not a list of keys and values}
+    spec_no_spec.tcl               {*blocks/preamp/spec.tcl sets no 'spec'}
+    spec_missing_brace.tcl         {*blocks/preamp/spec.tcl cannot be read: the command on line 5 has a brace*}
+    spec_runs_command.tcl          {*blocks/preamp/spec.tcl cannot be read: invalid command name "exec"}
+    spec_peak_50000.tcl            {*peak_ua = '50000' is outside the range the generators can draw, from 10 to 5000 uA}
+    spec_i1_2000.tcl               {*i1_ua = '2000' is outside the range the generators can draw, from 5 to 100 uA}
+    spec_bits_60.tcl               {*bits = '60' is outside the range the generators can draw, exactly 6 (*}
+    spec_bits_4.tcl                {*bits = '4' is outside the range the generators can draw, exactly 6 (*}
+    spec_follower_001.tcl          {*follower_ua = '0.01' is outside the range the generators can draw, from 0.5 to 50 uA}
+    spec_detector_negative.tcl     {*detector_pf = '-5' is outside the range the generators can draw, from 1 to 100 pF}
+    spec_core_negative.tcl         {*core_ua = '-1.6' is outside the range*}
+    spec_core_zero.tcl             {*core_ua = '0' is outside the range*}
+    spec_core_text.tcl             {*core_ua = 'abc' is not a finite number; it must be from 0.5 to 5 uA}
+    spec_core_nan.tcl              {*core_ua = 'nan' is not a finite number*}
+    spec_core_inf.tcl              {*core_ua = 'inf' is not a finite number*}
+    spec_input_units_0.tcl         {*input_units = '0' is outside the range the generators can draw, exactly 16 (*}
+    spec_input_units_8.tcl         {*input_units = '8' is outside the range the generators can draw, exactly 16 (*}
+    spec_input_units_fraction.tcl  {*input_units = '16.5' is not an integer*}
+    spec_unit_l_off_grid.tcl       {*unit_l = '1.003' is off the 0.005 um grid*}
+    spec_rest_above_i1.tcl         {orcalu: mirror_rest_ua = 10.0 must be below i1_ua = 8.0*}
+    spec_follower_small_mim.tcl    {orcalu: sizing stops: MIM cnd needs a side of 83.630 um, outside the 2.0 to 70.0 um that is drawn}
+    spec_margin_past.tcl           {orcalu: sizing stops, so no sizes are written: headroom: margin_pg_peak_v = -8.7*e-05 at tt against min 0 V, 8.7*e-05 V short}
+    spec_idd_past.tcl              {orcalu: sizing stops, so no sizes are written: row idd_active: idd_active_ua = 100.03* at tt against max 100 uA, 0.03* uA short}
+}
+
+set number 0
+foreach {case pattern} $refused {
+    test trial-2.[incr number] "$case is refused in one line" -body {
+        use_spec $project $case
+        lassign [orcalu $project size preamp] status output
+        default_spec $project
+        list $status [llength [split $output \n]] [string match $pattern $output] \
+            [string match "*while executing*" $output] [expr {[outputs $project] eq $before}]
+    } -result {1 1 1 0 1}
+}
+
+# A copied file keeps its time, so the edited spec.tcl is dated after the
+# build as an editor would leave it.
+test trial-3.1 {make stops on a refused specification and keeps the build} -body {
+    use_spec $project spec_follower_001.tcl
+    set sizes [file join $project build preamp sizes.tcl]
+    file mtime [file join $project blocks preamp spec.tcl] [expr {[file mtime $sizes] + 1}]
+    lassign [run $project make --no-print-directory] status output
+    default_spec $project
+    list [expr {$status != 0}] [string match "*orcalu: specification*follower_ua*" $output] \
+        [string match "*while executing*" $output] [expr {[outputs $project] eq $before}]
+} -result {1 1 0 1}
+
+test trial-3.2 {ORCALU_DEBUG=1 adds the Tcl trace} -body {
+    use_spec $project spec_core_text.tcl
+    set env(ORCALU_DEBUG) 1
+    lassign [orcalu $project size preamp] status output
+    unset env(ORCALU_DEBUG)
+    default_spec $project
+    list $status [string match "*core_ua*while executing*" $output]
+} -result {1 1}
+
+test trial-3.3 {the default specification sizes again to the same files} -body {
+    set sizes [file join $project build preamp sizes.tcl]
+    file mtime [file join $project blocks preamp spec.tcl] [expr {[file mtime $sizes] + 1}]
+    lassign [run $project make --no-print-directory] status output
+    set after [outputs $project]
+    set same {}
+    foreach name {preamp/sizes.tcl preamp/predicted.txt preamp/margins.txt
+                  views/preamp.spice benches/gain.spice benches/supply.spice benches/zin.spice} {
+        lappend same [expr {[dict get $after $name] eq [dict get $before $name]}]
+    }
+    list $status $same
+} -result {0 {1 1 1 1 1 1 1}}
+
+# -----------------------------------------------------------------------------
+# Specifications that size
+# -----------------------------------------------------------------------------
+
+set sized [copy_project [file join $runs sized]]
+
+foreach {number case margin} {
+    1 spec_margin_inside.tcl  {margin_pg_peak_v *5.42*e-05  min 0 V *5.42*e-05  headroom}
+    2 spec_idd_inside.tcl     {idd_active_ua *99.98  max 100 uA *0.01875  row idd_active}
+} {
+    test trial-4.$number "$case sizes just inside its limit" -body {
+        use_spec $sized $case
+        lassign [orcalu $sized size preamp] status output
+        set table [split [slurp [file join $sized build preamp margins.txt]] \n]
+        list $status [llength [lsearch -all -glob $table $margin]]
+    } -result {0 1}
+}
+
+test trial-4.3 {a 30 pF detector reaches the benches that hold a detector} -body {
+    use_spec $sized spec_detector_30pf.tcl
+    orcalu $sized size preamp
+    orcalu $sized views preamp
+    set found {}
+    foreach bench {gain supply zin} {
+        set text [slurp [file join $sized build preamp views benches $bench.spice]]
+        set title [lindex [split $text \n] 0]
+        lappend found $bench [string match "* 30 pF detector" $title] \
+            [regexp -all -line {^cdet in 0 30p$} $text] [regexp -all -line {^cdet } $text]
+    }
+    set found
+} -result {gain 1 1 1 supply 1 1 1 zin 0 0 0}
+
+test trial-4.4 {the default specification gives benches with 10 pF} -body {
+    default_spec $sized
+    orcalu $sized size preamp
+    orcalu $sized views preamp
+    set text [slurp [file join $sized build preamp views benches gain.spice]]
+    list [string match "* 10 pF detector" [lindex [split $text \n] 0]] \
+        [regexp -all -line {^cdet in 0 10p$} $text]
+} -result {1 1}
+
+# -----------------------------------------------------------------------------
+# Corner header for plain ngspice runs
+# -----------------------------------------------------------------------------
+
+test trial-5.1 {orcalu header prints the .spiceinit lines and the corner header} -body {
+    lassign [orcalu $root header ss_cold] status output
+    set comments [lsearch -all -inline -glob [split $output \n] {\*   *}]
+    set corner [orcalu::spec::corner [file join $root signoff preamp.limits.toml] ss_cold]
+    list $status $comments [string first [string trim [orcalu::kit::header $corner]] $output]
+} -match glob -result {0 {{*   set ngbehavior=hsa} {*   set ng_nomodcheck} {*   set num_threads=1}} [1-9]*}
+
+test trial-5.2 {orcalu header of an unknown corner fails in one line} -body {
+    orcalu $root header nocorner
+} -result {1 {orcalu: */signoff/preamp.limits.toml has no corner 'nocorner'}} \
+    -match glob
+
+test trial-5.3 {a bench run by hand as the README gives it prints its figures} -body {
+    set folder [file join $runs hand]
+    file delete -force $folder
+    file mkdir $folder
+    lassign [orcalu $root header tt] status header
+    set init {}
+    foreach line [split $header \n] {
+        if {[regexp {^\*   (set .*)$} $line -> setting]} {
+            lappend init $setting
+        }
+    }
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join $init \n]
+    close $channel
+    set channel [open [file join $folder tt.spice] w]
+    puts $channel $header
+    close $channel
+    set bench [split [slurp [file join $root views preamp benches zin.spice]] \n]
+    set channel [open [file join $folder zin.sp] w]
+    puts $channel [join [list [lindex $bench 0] ".include tt.spice" \
+        ".include [file join $root views preamp preamp.spice]" {*}[lrange $bench 1 end]] \n]
+    close $channel
+    lassign [run $folder ngspice -b zin.sp] status output
+    set zin [dict get [orcalu::sim::figures $output zin_1mhz_ohm] zin_1mhz_ohm]
+    list $status [expr {$zin > 20 && $zin < 200}]
+} -result {0 1}
+
+cleanupTests

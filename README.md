@@ -13,9 +13,48 @@ Two commands cover the project:
     make        sizes the preamplifier from its default specification, writes its views and draws its layout
     make test   runs the tests
 
-`make` writes everything under build/. The committed views under views/ are
-copies of the built ones, refreshed with `make commit-views` after a change
-that moves them.
+`make` writes everything under build/ and ends with a table of the
+predicted figures at tt beside the specification's limits and their margins.
+The committed views under views/ are copies of the built ones, refreshed with
+`make commit-views` after a change that moves them.
+
+The targets of the preamplifier are in blocks/preamp/spec.tcl. Sizing refuses
+an unknown or missing key, a value that is not a finite number and a value
+outside the range that the generators can draw (the ranges are listed in
+blocks/preamp/size.tcl). It also stops, writing no sizes, when a predicted
+headroom margin is negative or a predicted figure breaks a row of
+signoff/preamp.limits.toml. The number of input units (16) and of bits (6)
+are fixed by the drawn mirror, so spec.tcl may only repeat them. A refused
+input or a failed step prints one line and exits 1, and `ORCALU_DEBUG=1`
+adds the Tcl trace.
+
+The layout is drawn by Magic in build/preamp/layout.new, and its cells,
+preamp.gds and layout.log are moved into build/preamp only when the run ends
+cleanly. A failed run prints its first error line and keeps its log in
+build/preamp/layout.new/layout.log, while the earlier layout stays in place
+and is drawn again by the next `make`.
+
+### 1.1 Running a bench by hand
+
+One bench runs at one corner on the committed schematic with
+
+    signoff sim signoff/preamp.toml zin --corner tt --schematic
+
+which prints every figure of the bench and the row it is held to. For a
+plain ngspice run, `tclsh bin/orcalu header CORNER` prints the corner's model
+header, headed by the .spiceinit lines that ngspice 45 needs to read the
+kit's models (without `ngbehavior=hsa` it stops on them). The committed
+bench decks hold neither models nor the netlist, so both are included after
+the deck's title line:
+
+    mkdir -p build/hand && cd build/hand
+    tclsh ../../bin/orcalu header tt > tt.spice
+    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit
+    { head -1 ../../views/preamp/benches/zin.spice
+      echo '.include tt.spice'
+      echo '.include ../../views/preamp/preamp.spice'
+      tail -n +2 ../../views/preamp/benches/zin.spice; } > zin.sp
+    ngspice -b zin.sp
 
 ## 2 Requirements
 
@@ -43,7 +82,7 @@ The folders follow the flow, one folder a concern.
 
 | path | holds |
 |---|---|
-| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name |
+| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, and `orcalu header CORNER` |
 | lib/orcalu/ | kit facts and corner headers, readers, netlist writer, job pool, power-down check, layout primitives |
 | blocks/preamp/ | specification, sizing, schematic writer, bench templates and layout generator |
 | views/preamp/ | the committed schematic and bench decks, generated |
