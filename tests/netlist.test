@@ -215,6 +215,16 @@ test netlist-1.5 {the committed benches equal their filled templates} -body {
     set differ
 } -result {}
 
+test netlist-1.6 {bench fields from sizes without a specification fail} -body {
+    preamp::benches::fields gain {}
+} -returnCodes error -result {bench gain: the sizes hold no detector_pf; run `orcalu size preamp` again}
+
+test netlist-1.7 {the detector of the bench fields is the specification's} -body {
+    list [dict get [preamp::benches::fields supply {detector_pf 22.5}] DETECTOR_PF] \
+        [dict get [preamp::benches::fields gain {detector_pf 10.0}] DETECTOR_PF] \
+        [preamp::benches::fields zin {detector_pf 10.0}]
+} -result {22.5 10 {}}
+
 # -----------------------------------------------------------------------------
 # Netlist checks on edited copies
 # -----------------------------------------------------------------------------

@@ -128,11 +128,7 @@ proc preamp::size::run {spec} {
     variable mim_density
     variable follower_gain
 
-    foreach key {core_ua i1_ua mirror_rest_ua p2_ua follower_ua unit_wl unit_l
-                 input_units bits detector_pf peak_ua} {
-        if {![dict exists $spec $key]} {
-            error "specification lacks '$key'"
-        }
+    foreach key {core_ua i1_ua mirror_rest_ua p2_ua follower_ua unit_wl unit_l input_units} {
         set $key [dict get $spec $key]
     }
     set core     [expr {$core_ua * 1e-6}]
