@@ -11,17 +11,7 @@ set root  [file dirname [file dirname [file normalize [info script]]]]
 set runs  [file join $root build tests fault]
 set patch [file join $root tests faults short_mirror_gate.patch]
 
-# A copy of what the layout generator reads, with fresh sizes.
-proc copy_project {folder} {
-    global root
-    file delete -force $folder
-    file mkdir $folder
-    foreach part {bin lib blocks signoff} {
-        file copy [file join $root $part] [file join $folder $part]
-    }
-    exec tclsh [file join $folder bin orcalu] size preamp
-    return $folder
-}
+source [file join $root tests project.tcl]
 
 proc extracted {folder} {
     exec tclsh [file join $folder bin orcalu] layout preamp
@@ -33,8 +23,8 @@ proc extracted {folder} {
 # Planted fault
 # -----------------------------------------------------------------------------
 
-set good  [copy_project [file join $runs good]]
-set fault [copy_project [file join $runs fault]]
+set good  [sized_project [file join $runs good]]
+set fault [sized_project [file join $runs fault]]
 
 test fault-1.1 {the short_mirror_gate patch says it is a deliberate test bug} -body {
     set channel [open $patch]

@@ -22,17 +22,7 @@ proc slurp {path} {
     return $data
 }
 
-# A copy of what the layout generator and make read, with fresh sizes.
-proc copy_project {folder} {
-    global root
-    file delete -force $folder
-    file mkdir $folder
-    foreach part {bin lib blocks signoff Makefile} {
-        file copy [file join $root $part] [file join $folder $part]
-    }
-    exec [info nameofexecutable] [file join $folder bin orcalu] size preamp
-    return $folder
-}
+source [file join $root tests project.tcl]
 
 # Runs orcalu layout with PDK_ROOT set to kit, or unset for "-unset", and
 # returns the exit code and everything printed.
@@ -44,20 +34,10 @@ proc run_layout {folder kit} {
         set ::env(PDK_ROOT) $kit
     }
     try {
-        set command [list [info nameofexecutable] [file join $folder bin orcalu] layout preamp]
-        set channel [open |[concat $command [list 2>@1]]]
-        set output [string trimright [read $channel] \n]
-        set code 0
-        if {[catch {close $channel} message options]} {
-            lassign [dict get $options -errorcode] kind pid code
-            if {$kind ne "CHILDSTATUS"} {
-                return -options $options $message
-            }
-        }
+        return [run $folder [info nameofexecutable] [file join $folder bin orcalu] layout preamp]
     } finally {
         set ::env(PDK_ROOT) $saved
     }
-    return [list $code $output]
 }
 
 # Every file of build/preamp with its time and bytes.
@@ -158,7 +138,7 @@ test layout-1.4 {magic_rc with an empty PDK_ROOT names the variable} -body {
 # Good kit
 # -----------------------------------------------------------------------------
 
-set project [copy_project [file join $runs project]]
+set project [sized_project [file join $runs project]]
 set build   [file join $project build preamp]
 set scratch [file join $build layout.new]
 

@@ -10,40 +10,13 @@ package require orcalu
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set runs  [file join $root build tests trial]
+source [file join $root tests project.tcl]
 
 proc slurp {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
     return $text
-}
-
-# A copy of what `make` reads, built once.
-proc copy_project {folder} {
-    global root
-    file delete -force $folder
-    file mkdir $folder
-    foreach part {bin lib blocks signoff Makefile} {
-        file copy [file join $root $part] [file join $folder $part]
-    }
-    return $folder
-}
-
-# Exit status and output, stdout and stderr together.
-proc run {folder args} {
-    set here [pwd]
-    cd $folder
-    set status [catch {exec {*}$args 2>@1} output options]
-    cd $here
-    if {!$status} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "cannot run '$args': $output"
-    }
-    regsub {\nchild process exited abnormally$} $output "" output
-    return [list [lindex $code 2] $output]
 }
 
 proc orcalu {folder args} {
