@@ -215,4 +215,15 @@ test size-6.2 {sizing just inside every limit writes its three files} -body {
     lsort [glob -directory $build -tails *]
 } -result {margins.txt predicted.txt sizes.tcl}
 
+test size-6.3 {sizing that predicts no figure for a held row fails} -body {
+    set build [file join $runs unpredicted]
+    file delete -force $build
+    file mkdir $build
+    set saved $preamp::size::rows
+    dict set preamp::size::rows idd_active idd_standby_ua
+    catch {preamp::size::main [write_spec unpredicted $default] $limits $build} message
+    set preamp::size::rows $saved
+    list $message [glob -nocomplain -directory $build *]
+} -result {{sizing predicts no idd_standby_ua, so row idd_active cannot be held} {}}
+
 cleanupTests

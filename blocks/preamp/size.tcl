@@ -294,7 +294,13 @@ proc preamp::size::predict {sizes bias spec vx r_core cpg c_nd gm_md gm_mf} {
 proc preamp::size::main {spec_file limits_file build} {
     variable targets
     set spec [orcalu::spec::targets $spec_file $targets]
+    variable rows
     set result [run $spec]
+    dict for {row figure} $rows {
+        if {![dict exists $result predicted $figure]} {
+            error "sizing predicts no $figure, so row $row cannot be held"
+        }
+    }
     set table [margins [dict get $result predicted] $limits_file]
 
     set short {}
