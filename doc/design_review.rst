@@ -7,7 +7,8 @@ Design review of the charge preamplifier
 
 Each finding below names the case that fails without its fix, how severe it
 is, the fix or the reason there is none yet, and the test or run that covers
-it. DR1 to DR12 come from the review of the plan. Figures marked "sign-off"
+it. DR1 to DR12 come from the review of the plan and DR13 from the review
+of the mirror-input change. Figures marked "sign-off"
 are from ``signoff run signoff/preamp.toml`` on the extracted layout at the
 five corners (build/signoff/preamp/spec/values.csv); figures marked
 "schematic run" are from ngspice runs of views/preamp/preamp.spice with the
@@ -89,9 +90,11 @@ headers of lib/orcalu/kit.tcl, which no bench repeats yet.
      - 4800 fC at tt: the input dips to 0.29 V and a small sink leaves
        saturation.
      - degrades margin
-     - MB1 is 28 fingers of 2 um by 1 um at 22 uA. The linearity bench that
-       prints the lowest v(in) and MB1's saturation margin is not written.
-     - preamp:spec:inl is pending.
+     - MB1 is 28 fingers of 2 um by 1 um at 22 uA.
+     - linearity bench at the five corners, printing the lowest v(in) and
+       MB1's saturation margin at 4800 fC (sign-off: v(in) at least
+       0.328 V and MB1 at least 0.249 V above its saturation voltage, both
+       at ff_hot and code 63; INL 0.28 to 0.34 % at code 16).
    * - DR10
      - A 2 um by 1 um unit gives a code-16 spread of 2.05 %.
      - degrades margin
@@ -109,9 +112,22 @@ headers of lib/orcalu/kit.tcl, which no bench repeats yet.
        peaks 3.1 times near 32 MHz.
      - blocks sign-off
      - MF sits in deep n-well with its body on pg. C_nd follows the damping
-       rule at code 16 (1.84 pF). ngspice runs of the extracted netlist
-       peak at most 0.53 dB at code 16 and 2.84 dB at code 63 (ff_cold).
-     - preamp:spec:peaking is pending until the transfer bench exists.
+       rule at code 16 (1.84 pF).
+     - transfer bench at the five corners (sign-off, without standing
+       current: at most 0.53 dB at code 16, ss_cold, and 2.84 dB at code 63,
+       ff_cold). With signal current the loop rings, see DR13.
+   * - DR13
+     - Code 16, 10 pF detector, standing detector current: the input loop
+       peaks 5.8 to 6.2 dB at ff_hot with 300 to 480 uA once M1's gm rises
+       with the signal.
+     - blocks sign-off
+     - No fix in the block yet. The changed plan's series input resistor of
+       about 45 Ohm, with the coupling capacitor from nd to pg, kept
+       schematic runs at or below 1.14 dB. Neither is drawn.
+     - transfer bench at codes 16 and 63, at rest and with 100 to 480 uA
+       standing, at the five corners (sign-off: 7.74 to 12.59 dB at code 16
+       and 10.10 to 12.72 dB at code 63, worst at ff_cold with 480 uA).
+       preamp:spec:peaking and peaking_code63 are pending.
 
 2 Findings of this work
 =======================
@@ -145,7 +161,8 @@ and drawn.
      - Each group's switch has one 2 um finger a unit, so every gate sees the
        same time constant below 1 ns. The schematic run then gives 0.995 to
        1.011 of the charge at 160 fC.
-     - preamp:spec:inl is pending until the linearity bench exists.
+     - linearity bench at the five corners (sign-off: 160.0 to 161.4 fC out
+       of 160 fC at code 16).
    * - F3
      - ff_hot, wake from pd: the bias core settled into a slow relaxation
        oscillation with the start-up device switching.
@@ -185,9 +202,10 @@ and drawn.
        fails on paper, while runs of the extracted netlist peak at most
        0.53 dB at code 16 and 2.84 dB at code 63.
      - degrades margin
-     - The closed form misses the loading at nd. The transfer bench will
-       decide.
-     - preamp:spec:peaking and release1:prediction_test are pending.
+     - The closed form misses the loading at nd.
+     - transfer bench (sign-off: at most 0.53 dB at rest and code 16, but
+       12.59 dB with 480 uA standing, see DR13); release1:prediction_test
+       is pending.
 
 3 Second review of the plan
 ===========================
@@ -206,8 +224,10 @@ below with what was run.
      - The damping rule of the mirror input holds at rest only, and large
        pulses at code 63 ring.
      - Still open. A schematic transient undershoots 7.7 % after 640 fC at
-       code 63 (ff_cold) and up to 3.6 % at code 16. Listed under
-       preamp:spec:peaking.
+       code 63 (ff_cold) and up to 3.6 % at code 16. The transfer bench
+       peaks 12.59 dB at code 16 and 12.72 dB at code 63 with 480 uA
+       standing at ff_cold (sign-off). Listed under preamp:spec:peaking and
+       peaking_code63.
    * - 2
      - The sequencer has no defined return to power-down.
      - Not built yet. The rule is in the pending row release2:sequencer.
@@ -263,8 +283,10 @@ are not part of the project.
      - No fix yet. A feed-forward capacitor from nd to pg (an ideal 10 pF
        in one trial) or a pull-down on pg driven by nd's fall changes the
        architecture and needs its own review.
-     - preamp:spec:inl is pending; the linearity bench must print M1's
-       saturation margin and the least current in MF.
+     - linearity bench at 4800 fC (sign-off: M1 0.24 to 0.45 V short of
+       saturation and MF cut off at every corner, the output peaking at
+       10 to 19 % of the ideal at code 63 and its charge 3.4 to 3.7 % short).
+       The INL rows still pass, at most 0.48 % (code 63, tt).
    * - M3
      - The nd, MF, pg, MD loop peaks 3.9 to 12.7 dB once the mirror carries
        16 to 480 uA (worst ff_cold, code 63), and a pulse on a standing
@@ -273,7 +295,8 @@ are not part of the project.
      - degrades margin
      - No fix yet (the same feed-forward path as M2). This is case 1 of the
        second review.
-     - preamp:spec:peaking is pending.
+     - transfer bench (sign-off: 10.10 to 12.72 dB at code 63 with standing
+       current); preamp:spec:peaking and peaking_code63 are pending.
    * - M4
      - Mismatch: mean less 4 sigma of the mirror input's rest current is
        0.47 uA at ff_cold and 0.52 uA at ff_hot (400 seeds).
@@ -309,8 +332,10 @@ survivor is listed below with what was run on it.
      - xmg2_2 at half width: the code-63 gain moves 0.8 % and the step at
        code 4 half an LSB, inside every binding row.
      - test gap
-     - None yet. Only the stretch row dnl sees it, and the gain bench does
-       not print dnl_lsb yet.
+     - None yet. Only the stretch row dnl sees it. Schematic runs of the
+       gain bench with two of the unit's four fingers read a DNL of 0.50 to
+       0.52 LSB at the five corners, just past its 0.5 LSB, against 0.005
+       to 0.014 LSB for the block (sign-off).
      - draw:bit2_unit_half is pending.
    * - D2
      - xrc_r1, xrc_r3 or xrc_r4 shorted: Zin rises to 121 Ohm at ss_hot,

@@ -1,5 +1,5 @@
 # =============================================================================
-# fault.test   planted mirror-gate short and flat extraction
+# fault.test   planted faults and flat extraction
 # =============================================================================
 
 package require tcltest
@@ -46,6 +46,60 @@ test fault-1.3 {the patched layout extracts with one net fewer, gl0 joined to ou
 test fault-1.4 {the patched layout keeps every device of the good one} -body {
     expr {[regexp -all -line {^X} $good_text] == [regexp -all -line {^X} $fault_text]}
 } -result 1
+
+# -----------------------------------------------------------------------------
+# Planted circuit faults
+# -----------------------------------------------------------------------------
+
+# Each circuit fault patches both generators of a copy, whose schematic is
+# written and checked for DC paths as the fault's build does.  signoff's
+# faults check draws and simulates it.
+proc patched {name} {
+    set folder [sized_project [file join $::runs $name]]
+    exec patch -p1 -d $folder -i [file join $::root tests faults $name.patch]
+    exec [info nameofexecutable] [file join $folder bin orcalu] views preamp
+    set channel [open [file join $folder build preamp views preamp.spice]]
+    set text [read $channel]
+    close $channel
+    return [list $folder $text]
+}
+
+proc instances {text pattern} {
+    return [lsort [regexp -all -inline -line -- "^x$pattern\\M" $text]]
+}
+
+foreach name {halved_bit16 no_regulator} {
+    test fault-3.$name.1 "the $name patch says it is a deliberate test bug" -body {
+        set channel [open [file join $root tests faults $name.patch]]
+        set head [gets $channel]
+        close $channel
+        string match -nocase "*deliberate test bug*" $head
+    } -result 1
+
+    test fault-3.$name.2 "the $name patch changes both generators" -body {
+        set channel [open [file join $root tests faults $name.patch]]
+        set text [read $channel]
+        close $channel
+        lsort [regexp -all -inline -line {^\+\+\+ \S+} $text]
+    } -result {{+++ b/blocks/preamp/layout.tcl} {+++ b/blocks/preamp/netlist.tcl}}
+}
+
+test fault-3.1 {halved_bit16 leaves 8 units and 8 switch fingers in bit 4} -body {
+    lassign [patched halved_bit16] folder text
+    list [llength [instances $text {mg4_\d+}]] [llength [instances $text {mg5_\d+}]] \
+        [regexp -inline -line {^xswn4 .*nf=\d+} $text]
+} -result {8 32 {{xswn4 pg en4 gl4 vss sky130_fd_pr__nfet_01v8 w=16.000 l=0.15 nf=8}}}
+
+test fault-3.2 {no_regulator leaves out M2, Rc, MPD and MP2 and puts M1's gate on y} -body {
+    lassign [patched no_regulator] folder text
+    list [instances $text {(m2|mp2|mpd|rc\w*|pdvg)}] [regexp -inline -line {^xm1 \S+ \S+} $text] \
+        [regexp -all -line {\mvg1\M} $text]
+} -result {{} {{xm1 nd y}} 0}
+
+test fault-3.3 {the no_regulator copy has no DC path with pd high} -body {
+    lassign [patched no_regulator] folder text
+    exec [info nameofexecutable] [file join $folder bin orcalu] dcpath preamp
+} -result "orcalu: no DC path from vdd to vss with pd high in preamp"
 
 # -----------------------------------------------------------------------------
 # Extraction helper

@@ -202,9 +202,10 @@ test netlist-1.4 {a netlist written from the sizes equals the committed body} -b
 test netlist-1.5 {the committed benches equal their filled templates} -body {
     set differ {}
     foreach bench $preamp::benches::names {
+        set built [orcalu::sizes::read $sizes]
         set text [orcalu::netlist::bench \
             [file join $root blocks preamp benches $bench.sp] \
-            [preamp::benches::fields $bench [dict get [orcalu::sizes::read $sizes] spec]]]
+            [preamp::benches::fields $bench [dict get $built spec] [dict get $built sizes]]]
         set lines [split [slurp [file join $root views preamp benches $bench.spice]] \n]
         # title, then the two lines of the banner
         set committed [join [lreplace $lines 1 2] \n]

@@ -71,10 +71,9 @@ proc lock_verdict {pending_text} {
 # Rows
 # -----------------------------------------------------------------------------
 
-test pending-1.1 {the two stretch rows stand on the pending list} -body {
-    set rows [rows $pending]
-    lmap key {stretch:dnl stretch:gain_spread} {dict exists $rows $key}
-} -result {1 1}
+test pending-1.1 {the stretch row that is not measured yet stands on the pending list} -body {
+    dict exists [rows $pending] stretch:gain_spread
+} -result 1
 
 test pending-1.2 {the two survivors of the fault draw stand on the pending list} -body {
     set rows [rows $pending]

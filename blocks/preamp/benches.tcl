@@ -1,9 +1,30 @@
 # =============================================================================
-# benches.tcl   fields of the preamplifier's bench templates
+# benches.tcl   fields and post scripts of the preamplifier's benches
 # =============================================================================
 
 namespace eval preamp::benches {
-    variable names {zin gain supply}
+    variable names {zin gain supply linearity transfer}
+
+    # linearity: 10 ns pulses with 1 ns edges, one every spacing_ns
+    variable charges_fc {160 320 640 1280 2400 3600 4800}
+    variable pulse_ns   10
+    variable edge_ns    1
+    variable first_ns   1000
+    variable spacing_ns 1000
+    variable settle     0.001
+    variable runs {
+        code16 {code 16 out 0.9}
+        code63 {code 63 out 0.9}
+        out060 {code 16 out 0.6}
+        out120 {code 16 out 1.2}
+    }
+
+    # transfer: standing detector currents and the AC sweep
+    variable currents_ua {0 100 200 300 400 480}
+    variable codes       {16 63}
+    variable per_decade  40
+    variable from_hz     1e4
+    variable to_hz       1e9
 }
 
 proc preamp::benches::code_lines {code} {
@@ -14,6 +35,10 @@ proc preamp::benches::code_lines {code} {
     }
     return $lines
 }
+
+# -----------------------------------------------------------------------------
+# Gain
+# -----------------------------------------------------------------------------
 
 # The gate sources take the corner's supply from the first operating point,
 # because a control script cannot read a .param.
@@ -36,16 +61,237 @@ proc preamp::benches::gain_fields {} {
     return [dict create CODES [join $lines \n] OUTPUT [join $output \n]]
 }
 
+proc preamp::benches::gain_post {folder} {
+    set names {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend names gain_code$code
+    }
+    set figures [orcalu::sim::figures [run_log $folder] $names]
+    set steps [orcalu::post::dnl [dict values $figures] [expr {1.0 / 16}]]
+    return [list dnl_lsb [dict get $steps dnl_lsb] dnl_step_code [dict get $steps step]]
+}
+
+# -----------------------------------------------------------------------------
+# Linearity
+# -----------------------------------------------------------------------------
+
+proc preamp::benches::pulse_start {index} {
+    variable first_ns
+    variable spacing_ns
+    return [expr {$first_ns + $index * $spacing_ns}]
+}
+
+proc preamp::benches::pulses {} {
+    variable charges_fc
+    variable pulse_ns
+    variable edge_ns
+    set lines [list "+ 0 0"]
+    set index 0
+    foreach charge $charges_fc {
+        set start [pulse_start $index]
+        set current [format %g [expr {$charge / double($pulse_ns)}]]
+        lappend lines [format "+ %dn 0 %dn %su %dn %su %dn 0" $start \
+            [expr {$start + $edge_ns}] $current [expr {$start + $pulse_ns}] $current \
+            [expr {$start + $pulse_ns + $edge_ns}]]
+        incr index
+    }
+    return [join $lines \n]
+}
+
+# One finger of each probed device, for its saturation voltage or current.
+proc preamp::benches::finger {sizes device} {
+    set size [orcalu::sizes::device $sizes $device]
+    return "w=[dict get $size w] l=[dict get $size l]"
+}
+
+proc preamp::benches::linearity_run {name code out fingers} {
+    variable charges_fc
+    variable spacing_ns
+    variable pulse_ns
+    set lines [list "" "* $name: code $code, out at $out V"]
+    lappend lines {*}[code_lines $code] "alter vout dc = $out"
+    set stop [pulse_start [llength $charges_fc]]
+    lappend lines "tran 1n ${stop}n 0 5n"
+
+    set first [pulse_start 0]
+    lappend lines "meas tran iq_$name avg i(vout) from=[expr {$first - 500}]n to=[expr {$first - 50}]n"
+    set index 0
+    foreach charge $charges_fc {
+        set from [expr {[pulse_start $index] - 50}]
+        set to [expr {$from + $spacing_ns}]
+        set tag ${name}_[format %04d $charge]
+        lappend lines \
+            "meas tran qi_$tag integ i(vout) from=${from}n to=${to}n" \
+            "meas tran ie_$tag find i(vout) at=${to}n" \
+            "let q_$tag = (qi_$tag - iq_$name * ${spacing_ns}n) * 1e15" \
+            "let settle_$tag = (ie_$tag - iq_$name) * 1e6" \
+            "print q_$tag settle_$tag"
+        incr index
+    }
+
+    # the largest pulse
+    set start [pulse_start [expr {[llength $charges_fc] - 1}]]
+    set end [expr {$start - 50 + $spacing_ns}]
+    set window "from=${start}n to=${end}n"
+    set ideal [expr {$code / 16.0 * [lindex $charges_fc end] / double($pulse_ns)}]
+    lappend lines \
+        "let nd_in = v(xdut.nd) - v(in)" \
+        "let mb1_sat = v(in) - @m.xrep_mb1.msky130_fd_pr__nfet_01v8\[vdsat\]" \
+        "let m1_sat = v(xdut.nd) - v(in) - @m.xrep_m1.msky130_fd_pr__nfet_01v8\[vdsat\]" \
+        "let mf_ua = @m.xrep_mf.msky130_fd_pr__nfet_01v8\[id\] * [dict get $fingers mf] * 1e6" \
+        "meas tran in_min_v_$name min v(in) $window" \
+        "meas tran nd_in_min_v_$name min nd_in $window" \
+        "meas tran mb1_margin_v_$name min mb1_sat $window" \
+        "meas tran m1_margin_v_$name min m1_sat $window" \
+        "meas tran mf_min_ua_$name min mf_ua $window" \
+        "meas tran ipk_$name max i(vout) $window" \
+        "let peak_pct_$name = (ipk_$name - iq_$name) / ${ideal}u * 100" \
+        "let back_$name = iq_$name + 0.01 * (ipk_$name - iq_$name)" \
+        "meas tran tback_$name when i(vout)=\$&back_$name fall=1 from=${start}n" \
+        "meas tran imin_$name min i(vout) from=\$&tback_$name to=${end}n" \
+        "let undershoot_pct_$name = (iq_$name - imin_$name) / (ipk_$name - iq_$name) * 100" \
+        "print peak_pct_$name undershoot_pct_$name"
+    return $lines
+}
+
+proc preamp::benches::linearity_fields {sizes} {
+    variable runs
+    set fingers [dict create mf [dict get [orcalu::sizes::device $sizes mf] nf]]
+    set lines {}
+    dict for {name run} $runs {
+        lappend lines {*}[linearity_run $name [dict get $run code] [dict get $run out] $fingers]
+    }
+    return [dict create PULSES [pulses] RUNS [join $lines \n] \
+        MB1 [finger $sizes mb1] M1 [finger $sizes m1] MF [finger $sizes mf]]
+}
+
+proc preamp::benches::linearity_post {folder} {
+    variable runs
+    variable charges_fc
+    variable pulse_ns
+    variable settle
+    set names {}
+    dict for {name run} $runs {
+        foreach charge $charges_fc {
+            set tag ${name}_[format %04d $charge]
+            lappend names q_$tag settle_$tag
+        }
+    }
+    set figures [orcalu::sim::figures [run_log $folder] $names]
+
+    set result {}
+    dict for {name run} $runs {
+        set code [dict get $run code]
+        set outputs {}
+        foreach charge $charges_fc {
+            set tag ${name}_[format %04d $charge]
+            set limit [expr {$settle * $code / 16.0 * $charge / $pulse_ns}]
+            set left [dict get $figures settle_$tag]
+            if {abs($left) > $limit} {
+                error "run $name: the output is still [format %.4g $left] uA off its rest\
+                    when the pulse after $charge fC comes, more than [format %.4g $limit] uA"
+            }
+            lappend outputs [dict get $figures q_$tag]
+        }
+        set line [orcalu::post::inl $charges_fc $outputs]
+        set figure [expr {$name eq "code16" ? "inl_pct" : "inl_${name}_pct"}]
+        set ideal [expr {$code / 16.0 * [lindex $charges_fc end]}]
+        lappend result $figure [dict get $line inl_pct] \
+            charge_error_pct_$name [expr {100.0 * ([lindex $outputs end] / $ideal - 1)}]
+    }
+    return $result
+}
+
+# -----------------------------------------------------------------------------
+# Transfer
+# -----------------------------------------------------------------------------
+
+proc preamp::benches::curve_name {code current} {
+    return [format "transfer_c%02d_i%03d.txt" $code $current]
+}
+
+proc preamp::benches::sweep_points {} {
+    variable per_decade
+    variable from_hz
+    variable to_hz
+    return [expr {round($per_decade * log10($to_hz / $from_hz)) + 1}]
+}
+
+proc preamp::benches::transfer_fields {} {
+    variable codes
+    variable currents_ua
+    variable per_decade
+    variable from_hz
+    variable to_hz
+    set lines {}
+    foreach code $codes {
+        lappend lines "" "* code $code" {*}[code_lines $code]
+        foreach current $currents_ua {
+            lappend lines "alter idet dc = ${current}u" \
+                "ac dec $per_decade [format %g $from_hz] [format %g $to_hz]" \
+                "let transfer = mag(i(vout))" \
+                "wrdata [curve_name $code $current] transfer"
+        }
+    }
+    return [dict create RUNS [join $lines \n]]
+}
+
+# The worst peaking over the standing currents and the least bandwidth,
+# for each code.  Code 16 gives the row's names.
+proc preamp::benches::transfer_post {folder} {
+    variable codes
+    variable currents_ua
+    set points [sweep_points]
+    set result {}
+    foreach code $codes {
+        set peaking [dict create]
+        set bandwidth [dict create]
+        foreach current $currents_ua {
+            set curve [orcalu::post::curve [file join $folder [curve_name $code $current]] $points]
+            dict set peaking $current [dict get [orcalu::post::peaking $curve] peaking_db]
+            dict set bandwidth $current [expr {[orcalu::post::bandwidth $curve] / 1e6}]
+            lappend result [format "peaking_c%02d_i%03d_db" $code $current] [dict get $peaking $current]
+        }
+        set suffix [expr {$code == 16 ? "" : "_code$code"}]
+        lassign [orcalu::post::greatest $peaking] current worst
+        lassign [orcalu::post::least $bandwidth] narrow least
+        lappend result peaking${suffix}_db $worst peaking${suffix}_at_ua $current \
+            bw${suffix}_mhz $least bw${suffix}_at_ua $narrow
+    }
+    return $result
+}
+
+# -----------------------------------------------------------------------------
+# Fields and post scripts
+# -----------------------------------------------------------------------------
+
 # The detector model of a bench follows the specification that the sizes
 # were made from.
-proc preamp::benches::fields {name spec} {
+proc preamp::benches::fields {name spec {sizes {}}} {
     if {![dict exists $spec detector_pf]} {
         error "bench $name: the sizes hold no detector_pf; run `orcalu size preamp` again"
     }
     set detector [dict create DETECTOR_PF [format %g [dict get $spec detector_pf]]]
     switch -- $name {
-        gain    { return [dict merge [gain_fields] $detector] }
-        supply  { return $detector }
-        default { return {} }
+        gain      { return [dict merge [gain_fields] $detector] }
+        supply    { return $detector }
+        linearity { return [dict merge [linearity_fields $sizes] $detector] }
+        transfer  { return [dict merge [transfer_fields] $detector] }
+        default   { return {} }
+    }
+}
+
+proc preamp::benches::run_log {folder} {
+    set path [file join $folder run.log]
+    return [orcalu::text $path "$path is missing"]
+}
+
+# Figures of a bench that need more than a measure, as name and value.
+proc preamp::benches::post {name folder} {
+    switch -- $name {
+        gain      { return [gain_post $folder] }
+        linearity { return [linearity_post $folder] }
+        transfer  { return [transfer_post $folder] }
+        default   { error "bench $name has no post script" }
     }
 }

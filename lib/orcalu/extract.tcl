@@ -32,13 +32,8 @@ proc orcalu::extract::spice {gds cell folder} {
     cd $folder
     set status [catch {exec magic -dnull -noconsole -rcfile $rc extract.tcl < /dev/null} log]
     cd $here
-    if {![file exists $output]} {
-        error "extract: Magic wrote no netlist for $cell from $gds: [string range $log end-400 end]"
-    }
-    set channel [open $output]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [orcalu::text $output \
+        "extract: Magic wrote no netlist for $cell from $gds: [string range $log end-400 end]"]
 }
 
 # The nets of a flat netlist: every node named on a device line.

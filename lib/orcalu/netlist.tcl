@@ -73,12 +73,7 @@ proc orcalu::netlist::write {path text} {
 # A bench template is a plain deck whose @@NAME@@ fields are filled from
 # fields.  A field the template lacks, or one left unfilled, is an error.
 proc orcalu::netlist::bench {template fields} {
-    if {![file readable $template]} {
-        error "bench template $template is missing"
-    }
-    set channel [open $template]
-    set text [read $channel]
-    close $channel
+    set text [orcalu::text $template "bench template $template is missing"]
     dict for {name value} $fields {
         if {[string first @@$name@@ $text] < 0} {
             error "bench template $template has no field @@$name@@"

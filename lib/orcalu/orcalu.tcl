@@ -7,7 +7,18 @@ namespace eval orcalu {
     variable root [file dirname [file dirname $home]]
 }
 
-foreach part {kit spec sizes netlist pool sim dcpath extract} {
+# The text of a file, or the failure given when it cannot be read.
+proc orcalu::text {path failure} {
+    if {![file readable $path]} {
+        error $failure
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+foreach part {kit spec sizes netlist pool sim post dcpath extract} {
     source [file join $orcalu::home $part.tcl]
 }
 

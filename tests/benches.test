@@ -1,0 +1,194 @@
+# =============================================================================
+# benches.test   bench decks and post scripts on stand-ins of known answer
+# =============================================================================
+
+package require tcltest
+namespace import tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require orcalu
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set cases  [file join $root tests cases]
+set runs   [file join $root build tests benches]
+set limits [file join $root signoff preamp.limits.toml]
+set tt     [orcalu::spec::corner $limits tt]
+file delete -force $runs
+file mkdir $runs
+
+source [file join $root blocks preamp benches.tcl]
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A committed bench deck at tt with the netlist given in place of the
+# block's, run in its own folder.
+proc bench_job {name bench netlist names} {
+    set text [slurp [file join $::root views preamp benches $bench.spice]]
+    set lines [split $text \n]
+    set deck [orcalu::sim::deck [lindex $lines 0] $::tt [join [lrange $lines 1 end] \n] [list $netlist]]
+    return [list [file join $::runs $name] $deck $names]
+}
+
+proc within {value expected tolerance} {
+    expr {abs($value / $expected - 1) <= $tolerance}
+}
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+# The replica check reads the devices of the committed schematic at rest,
+# beside the linearity bench's single fingers on copies of their voltages.
+set replica_lines {}
+foreach line [split [slurp [file join $root views preamp benches linearity.spice]] \n] {
+    if {[regexp {^(e\w+|xrep_\w+)\s} $line]} {
+        lappend replica_lines $line
+    }
+}
+set replica_body [join [list \
+    "vdd  vdd 0 {vdd}" "vpd  pd  0 0" "vg0  g0  0 0" "vg1  g1  0 0" "vg2  g2  0 0" \
+    "vg3  g3  0 0" "vg4  g4  0 {vdd}" "vg5  g5  0 0" "vout out 0 0.9" \
+    "idet in 0 dc 0" "cdet in 0 10p" \
+    "xdut vdd 0 in out pd g0 g1 g2 g3 g4 g5 preamp" {*}$replica_lines \
+    ".control" "op" \
+    "let vdsat_mb1 = @m.xdut.xmb1.msky130_fd_pr__nfet_01v8\[vdsat\]" \
+    "let vdsat_mb1_finger = @m.xrep_mb1.msky130_fd_pr__nfet_01v8\[vdsat\]" \
+    "let vdsat_m1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8\[vdsat\]" \
+    "let vdsat_m1_finger = @m.xrep_m1.msky130_fd_pr__nfet_01v8\[vdsat\]" \
+    "let id_mf = @m.xdut.xmf.msky130_fd_pr__nfet_01v8\[id\]" \
+    "let id_mf_finger = @m.xrep_mf.msky130_fd_pr__nfet_01v8\[id\]" \
+    "print vdsat_mb1 vdsat_mb1_finger vdsat_m1 vdsat_m1_finger id_mf id_mf_finger" \
+    ".endc" ".end"] \n]
+set replica_names {vdsat_mb1 vdsat_mb1_finger vdsat_m1 vdsat_m1_finger id_mf id_mf_finger}
+
+set jobs [list \
+    [bench_job linearity linearity [file join $cases standin_square_law.sp] \
+        {q_code16_4800 q_out120_4800 peak_pct_code16 undershoot_pct_code16 in_min_v_code16 nd_in_min_v_code16}] \
+    [bench_job transfer transfer [file join $cases standin_second_order.sp] {}] \
+    [bench_job gain gain [file join $cases standin_planted_bit.sp] {gain_code32 gain_code63}] \
+    [list [file join $runs replica] \
+        [orcalu::sim::deck "* replicas" $tt $replica_body [list [file join $root views preamp preamp.spice]]] \
+        $replica_names]]
+
+# wrdata prints nothing that the pool could wait for, so the transfer run
+# is asked for the operating point's supply instead
+lset jobs 1 1 [string map {"let vh = v(vdd)" "let vh = v(vdd)\nprint vh"} [lindex $jobs 1 1]]
+lset jobs 1 2 vh
+
+# each run on its own, so one failed run leaves the others' results
+set results [dict create]
+set failures [dict create]
+foreach job $jobs {
+    if {[catch {orcalu::pool::run [list $job]} result]} {
+        dict set failures [lindex $job 0] $result
+    } else {
+        set results [dict merge $results $result]
+    }
+}
+
+proc ran {name} {
+    set folder [file join $::runs $name]
+    if {![dict exists $::results $folder]} {
+        error "the $name run failed: [dict get $::failures $folder]"
+    }
+    return [dict get $::results $folder]
+}
+
+# -----------------------------------------------------------------------------
+# Linearity
+# -----------------------------------------------------------------------------
+
+# The stand-in adds 215.5 /A times the square of the detector current.  A
+# 10 ns pulse of charge Q with 1 ns edges has 9.667 ns times (Q / 10 ns)^2
+# as the integral of its square current, so the output gains c Q^2 with
+# c = 215.5 * 9.667e-9 * 1e-14 / 1e-15 = 2.0832e-5 /fC (480 fC at 4800 fC).
+# x^2 at the seven charges lies at most 2.9636e6 fC^2 (at 2400 fC) from its
+# least-squares line, which reaches 2.0143e7 fC^2 at 4800 fC, so the INL is
+# 100 * c * 2.9636e6 / (4800 + c * 2.0143e7) = 1.183 % of full scale.
+test benches-1.1 {the linearity bench gives the INL of a planted square law} -body {
+    ran linearity
+    set figures [preamp::benches::post linearity [file join $runs linearity]]
+    within [dict get $figures inl_pct] 1.183 0.03
+} -result 1
+
+test benches-1.2 {the linearity bench gives the planted 10 % excess at 4800 fC} -body {
+    ran linearity
+    set figures [preamp::benches::post linearity [file join $runs linearity]]
+    format %.1f [dict get $figures charge_error_pct_code16]
+} -result 10.0
+
+test benches-1.3 {the stand-in's 5 uA at rest is taken off every charge} -body {
+    within [dict get [ran linearity] q_out120_4800] [expr {4800 + 2.0832e-5 * 4800 ** 2}] 0.002
+} -result 1
+
+# At 4800 fC the stand-in's output peaks at 480 uA plus 215.5 /A times its
+# square, 529.7 uA or 110.3 % of the ideal, and returns to rest without an
+# undershoot.  Its input sits at 0.3 V and its nd at 1.4 V.
+test benches-1.4 {the linearity bench's figures at 4800 fC on the stand-in} -body {
+    set figures [ran linearity]
+    list [format %.1f [dict get $figures peak_pct_code16]] \
+        [format %.2f [dict get $figures undershoot_pct_code16]] \
+        [format %.3f [dict get $figures in_min_v_code16]] \
+        [format %.3f [dict get $figures nd_in_min_v_code16]]
+} -result {110.3 0.00 0.300 1.100}
+
+# -----------------------------------------------------------------------------
+# Transfer
+# -----------------------------------------------------------------------------
+
+# With the 10 pF detector the stand-in's 70 Ohm and 100 nH give
+# fn = 1 / (2 pi sqrt(L C)) = 159.15 MHz and zeta = R/2 sqrt(C/L) = 0.35.
+# It peaks 1 / (2 zeta sqrt(1 - zeta^2)) = 1.5250, which is 3.666 dB, and
+# falls 3 dB at fn sqrt(1 - 2 zeta^2 + sqrt((1 - 2 zeta^2)^2 + 1)),
+# 225.5 MHz.  The sweep's 40 points a decade read the peak up to 0.02 dB
+# low.
+test benches-2.1 {the transfer bench gives the peaking of a known damping} -body {
+    ran transfer
+    set figures [preamp::benches::post transfer [file join $runs transfer]]
+    expr {abs([dict get $figures peaking_db] - 3.666) < 0.05}
+} -result 1
+
+test benches-2.2 {the transfer bench gives the 3 dB point of a known damping} -body {
+    ran transfer
+    set figures [preamp::benches::post transfer [file join $runs transfer]]
+    within [dict get $figures bw_mhz] 225.5 0.01
+} -result 1
+
+# -----------------------------------------------------------------------------
+# Gain steps
+# -----------------------------------------------------------------------------
+
+# Bit 5 at 32.3 units makes the step from code 31 to 32 1.3 LSB.
+test benches-3.1 {the gain bench gives the DNL of a planted bit weight} -body {
+    ran gain
+    set figures [preamp::benches::post gain [file join $runs gain]]
+    list [format %.3f [dict get $figures dnl_lsb]] [dict get $figures dnl_step_code]
+} -result {0.300 32}
+
+# -----------------------------------------------------------------------------
+# Single fingers of the linearity bench
+# -----------------------------------------------------------------------------
+
+test benches-4.1 {MB1's single finger has the saturation voltage of the whole device} -body {
+    set figures [ran replica]
+    within [dict get $figures vdsat_mb1_finger] [dict get $figures vdsat_mb1] 0.02
+} -result 1
+
+test benches-4.2 {M1's single finger has the saturation voltage of the whole device} -body {
+    set figures [ran replica]
+    within [dict get $figures vdsat_m1_finger] [dict get $figures vdsat_m1] 0.02
+} -result 1
+
+test benches-4.3 {MF's single finger times its fingers carries MF's current} -body {
+    set figures [ran replica]
+    set fingers [regexp -inline {nf=\d+} [lindex [regexp -inline -line {^xmf .*$} \
+        [slurp [file join $root views preamp preamp.spice]]] 0]]
+    within [expr {[dict get $figures id_mf_finger] * [string range $fingers 3 end]}] \
+        [dict get $figures id_mf] 0.02
+} -result 1
+
+cleanupTests

@@ -56,6 +56,15 @@ the deck's title line:
       tail -n +2 ../../views/preamp/benches/zin.spice; } > zin.sp
     ngspice -b zin.sp
 
+The gain, linearity and transfer benches print raw measurements, and their
+post scripts compute dnl_lsb, the inl figures and the peaking figures from
+what the deck wrote in its run folder, ngspice's output in run.log among
+it. After `ngspice -b linearity.sp > run.log` the same figures come from
+`SIGNOFF_DIR=$PWD tclsh ../../bin/orcalu post preamp linearity`.
+The linearity bench drives single fingers of MB1, M1 and MF from copies of
+their terminal voltages, because an extracted netlist renumbers its devices
+and their saturation voltages cannot be read from it.
+
 ## 2 Requirements
 
 The tools below must be on the PATH, with `PDK_ROOT` pointing at a folder
@@ -82,8 +91,8 @@ The folders follow the flow, one folder a concern.
 
 | path | holds |
 |---|---|
-| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, and `orcalu header CORNER` |
-| lib/orcalu/ | kit facts and corner headers, readers, netlist writer, job pool, power-down check, layout primitives |
+| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, `orcalu header CORNER` and `orcalu post NAME BENCH` |
+| lib/orcalu/ | kit facts and corner headers, readers, netlist writer, job pool, INL, DNL and peaking, power-down check, layout primitives |
 | blocks/preamp/ | specification, sizing, schematic writer, bench templates and layout generator |
 | views/preamp/ | the committed schematic and bench decks, generated |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
