@@ -54,6 +54,12 @@ set replica_body [join [list \
     "vg3  g3  0 0" "vg4  g4  0 {vdd}" "vg5  g5  0 0" "vout out 0 0.9" \
     "idet in 0 dc 0" "cdet in 0 10p" \
     "xdut vdd 0 in out pd g0 g1 g2 g3 g4 g5 preamp" {*}$replica_lines \
+    "vcheck_d check_d 0 0.3" "vcheck_g check_g 0 0.6" \
+    "xcheck_mb1 check_d check_g 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=1" \
+    "vcheck_m1d check_m1d 0 1.4" "vcheck_m1s check_m1s 0 0.3" \
+    "xcheck_m1 check_m1d check_m1d check_m1s 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.25" \
+    "vcheck_mfs check_mfs 0 0.9" \
+    "xcheck_mf vdd check_m1d check_mfs check_mfs sky130_fd_pr__nfet_01v8 w=2.0 l=0.5" \
     ".control" "op" \
     "let vdsat_mb1 = @m.xdut.xmb1.msky130_fd_pr__nfet_01v8\[vdsat\]" \
     "let vdsat_mb1_finger = @m.xrep_mb1.msky130_fd_pr__nfet_01v8\[vdsat\]" \
@@ -62,12 +68,32 @@ set replica_body [join [list \
     "let id_mf = @m.xdut.xmf.msky130_fd_pr__nfet_01v8\[id\]" \
     "let id_mf_finger = @m.xrep_mf.msky130_fd_pr__nfet_01v8\[id\]" \
     "print vdsat_mb1 vdsat_mb1_finger vdsat_m1 vdsat_m1_finger id_mf id_mf_finger" \
+    "let check_mb1 = 0.3 - @m.xcheck_mb1.msky130_fd_pr__nfet_01v8\[vdsat\]" \
+    "let check_m1 = 1.1 - @m.xcheck_m1.msky130_fd_pr__nfet_01v8\[vdsat\]" \
+    "let check_mf = @m.xcheck_mf.msky130_fd_pr__nfet_01v8\[id\] * 16e6" \
+    "print check_mb1 check_m1 check_mf" \
     ".endc" ".end"] \n]
-set replica_names {vdsat_mb1 vdsat_mb1_finger vdsat_m1 vdsat_m1_finger id_mf id_mf_finger}
+set replica_names {vdsat_mb1 vdsat_mb1_finger vdsat_m1 vdsat_m1_finger id_mf id_mf_finger
+    check_mb1 check_m1 check_mf}
+
+# The ringing stand-in's response to the largest pulse alone, written out
+# whole for the undershoot to be read from it here.
+set step_body [join [list \
+    "vdd  vdd 0 {vdd}" "vpd  pd  0 0" "vout out 0 0.9" \
+    "idet in 0 pwl(0 0 100n 0 101n 480u 110n 480u 111n 0)" "cdet in 0 10p" \
+    "xdut vdd 0 in out pd 0 0 0 0 vdd 0 preamp" \
+    ".control" "tran 0.01n 400n 0 0.01n" "let iout = i(vout)" \
+    "wrdata step.txt iout" "meas tran supply find v(vdd) at=1n" ".endc" ".end"] \n]
 
 set jobs [list \
     [bench_job linearity linearity [file join $cases standin_square_law.sp] \
-        {q_code16_4800 q_out120_4800 peak_pct_code16 undershoot_pct_code16 in_min_v_code16 nd_in_min_v_code16}] \
+        {q_code16_4800 q_out120_4800 peak_pct_code16 undershoot_pct_code16 in_min_v_code16
+         nd_in_min_v_code16 mb1_margin_v_code16 m1_margin_v_code16 mf_min_ua_code16}] \
+    [bench_job ringing linearity [file join $cases standin_second_order.sp] \
+        {peak_pct_code16 undershoot_pct_code16}] \
+    [list [file join $runs step] \
+        [orcalu::sim::deck "* step" $tt $step_body [list [file join $cases standin_second_order.sp]]] \
+        supply] \
     [bench_job transfer transfer [file join $cases standin_second_order.sp] {}] \
     [bench_job gain gain [file join $cases standin_planted_bit.sp] {gain_code32 gain_code63}] \
     [list [file join $runs replica] \
@@ -76,8 +102,8 @@ set jobs [list \
 
 # wrdata prints nothing that the pool could wait for, so the transfer run
 # is asked for the operating point's supply instead
-lset jobs 1 1 [string map {"let vh = v(vdd)" "let vh = v(vdd)\nprint vh"} [lindex $jobs 1 1]]
-lset jobs 1 2 vh
+lset jobs 3 1 [string map {"let vh = v(vdd)" "let vh = v(vdd)\nprint vh"} [lindex $jobs 3 1]]
+lset jobs 3 2 vh
 
 # each run on its own, so one failed run leaves the others' results
 set results [dict create]
@@ -135,6 +161,45 @@ test benches-1.4 {the linearity bench's figures at 4800 fC on the stand-in} -bod
         [format %.3f [dict get $figures in_min_v_code16]] \
         [format %.3f [dict get $figures nd_in_min_v_code16]]
 } -result {110.3 0.00 0.300 1.100}
+
+# The ringing stand-in overshoots and then undershoots its rest.  The same
+# pulse alone, read point by point here, must give the bench's figures.
+proc step_figures {} {
+    ran step
+    set peak 0.0
+    set least 0.0
+    foreach line [split [string trim [slurp [file join $::runs step step.txt]]] \n] {
+        lassign $line time current
+        if {$current > $peak} {
+            set peak $current
+            set least $current
+        } elseif {$current < $least} {
+            set least $current
+        }
+    }
+    return [list [expr {$peak / 480e-6 * 100}] [expr {-$least / $peak * 100}]]
+}
+
+test benches-1.5 {the peak of a ringing stand-in agrees with a second run} -body {
+    lassign [step_figures] peak undershoot
+    within [dict get [ran ringing] peak_pct_code16] $peak 0.01
+} -result 1
+
+test benches-1.6 {the undershoot of a ringing stand-in agrees with a second run} -body {
+    lassign [step_figures] peak undershoot
+    list [expr {$undershoot > 5}] [within [dict get [ran ringing] undershoot_pct_code16] $undershoot 0.02]
+} -result {1 1}
+
+# The square-law stand-in holds in at 0.3 V, nd and vg1 at 1.4 V, pg at
+# 0.9 V and nb at 0.6 V, so the single fingers sit where the lone devices
+# of the replica run do.
+test benches-1.7 {the saturation margins and follower current of the stand-in} -body {
+    set figures [ran linearity]
+    set check [ran replica]
+    list [within [dict get $figures mb1_margin_v_code16] [dict get $check check_mb1] 0.01] \
+        [within [dict get $figures m1_margin_v_code16] [dict get $check check_m1] 0.01] \
+        [within [dict get $figures mf_min_ua_code16] [dict get $check check_mf] 0.01]
+} -result {1 1 1}
 
 # -----------------------------------------------------------------------------
 # Transfer

@@ -5,7 +5,9 @@
 namespace eval preamp::benches {
     variable names {zin gain supply linearity transfer}
 
-    # linearity: 10 ns pulses with 1 ns edges, one every spacing_ns
+    # linearity: 10 ns pulses with 1 ns edges, one every spacing_ns.  The
+    # output must be back within settle of a pulse's ideal current before
+    # the next pulse, or the charges are not apart.
     variable charges_fc {160 320 640 1280 2400 3600 4800}
     variable pulse_ns   10
     variable edge_ns    1
