@@ -1,6 +1,6 @@
-=======================================
+========================================
 Design review of the charge preamplifier
-=======================================
+========================================
 
 1 Findings
 ==========
@@ -206,6 +206,18 @@ and drawn.
      - transfer bench (sign-off: at most 0.53 dB at rest and code 16, but
        12.59 dB with 480 uA standing, see DR13); release1:prediction_test
        is pending.
+   * - F8
+     - The linearity bench takes 63 to 70 s a corner on the extracted
+       netlist, against the plan's 20 s a bench and corner. The extracted
+       netlist holds one transistor a finger (813, against 181 instances in
+       the schematic), which makes each run about nine times slower, and the
+       bench makes four 8 us transients.
+     - degrades the CI budget
+     - None. The whole of .ci/run took under 4 minutes on 8 cores. The
+       pulses stay 1 us apart because in a schematic run at ss_hot the
+       output was still 0.7 uA off its rest 0.5 us after 4800 fC at code 63.
+     - No test. The times come from the decks of a CI run, run again two
+       at a time.
 
 3 Second review of the plan
 ===========================

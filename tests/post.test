@@ -97,19 +97,23 @@ test post-1.7 {an output that falls as the input rises fails} -body {
     orcalu::post::inl {160 320 640} {-10 -20 -40}
 } -returnCodes error -match glob -result "the output does not rise with the input*"
 
-test post-1.8 {a garbled output fails} -body {
+test post-1.8 {an output that falls from a positive start fails} -body {
+    orcalu::post::inl {160 320 640} {300 200 100}
+} -returnCodes error -result "the output does not rise with the input (slope -0.4018, line at the largest input 92.86)"
+
+test post-1.9 {a garbled output fails} -body {
     orcalu::post::inl {1 2 3} {1 2.0.1 3}
 } -returnCodes error -result "outputs: '2.0.1' is not a finite number"
 
-test post-1.9 {an output short fails} -body {
+test post-1.10 {an output short fails} -body {
     orcalu::post::inl {1 2 3 4} {1 2 3}
 } -returnCodes error -result "4 inputs but 3 outputs"
 
-test post-1.10 {two points are too few for a line and its error} -body {
+test post-1.11 {two points are too few for a line and its error} -body {
     orcalu::post::inl {1 2} {1 2}
 } -returnCodes error -result "inputs: 2 values, at least 3 are needed"
 
-test post-1.11 {inputs out of order fail} -body {
+test post-1.12 {inputs out of order fail} -body {
     orcalu::post::inl {1 3 2} {1 3 2}
 } -returnCodes error -result "inputs must rise, but 2 follows 3"
 
@@ -247,6 +251,14 @@ test post-3.11 {a frequency that does not rise fails} -body {
 test post-3.12 {a line of three columns fails} -body {
     orcalu::post::curve [case curve_complex.txt] 3
 } -returnCodes error -match glob -result "curve curve_complex.txt, line 1 cannot be read*"
+
+test post-3.13 {a negative magnitude fails} -body {
+    orcalu::post::curve [case curve_negative.txt] 3
+} -returnCodes error -result "curve curve_negative.txt, line 2: frequency 1.00000000e+05 and magnitude -1.01000000e+00"
+
+test post-3.14 {a curve that starts at zero has no reference} -body {
+    orcalu::post::curve [case curve_zero_start.txt] 3
+} -returnCodes error -result "curve curve_zero_start.txt starts at zero"
 
 # -----------------------------------------------------------------------------
 # Worst of several

@@ -52,8 +52,9 @@ proc orcalu::post::inl {inputs outputs} {
     set slope [expr {$sxy / $sxx}]
     set offset [expr {$mean_y - $slope * $mean_x}]
     set full [expr {$offset + $slope * [lindex $inputs end]}]
-    if {$full <= 0} {
-        error "the output does not rise with the input (line at the largest input: [format %.4g $full])"
+    if {$slope <= 0 || $full <= 0} {
+        error "the output does not rise with the input (slope [format %.4g $slope],\
+            line at the largest input [format %.4g $full])"
     }
 
     set worst 0.0
@@ -84,9 +85,9 @@ proc orcalu::post::dnl {gains lsb} {
     set worst -1.0
     set step 0
     for {set code 1} {$code < [llength $gains]} {incr code} {
-        set error [expr {([lindex $gains $code] - [lindex $gains $code-1]) / $lsb - 1.0}]
-        if {abs($error) > $worst} {
-            set worst [expr {abs($error)}]
+        set miss [expr {([lindex $gains $code] - [lindex $gains $code-1]) / $lsb - 1.0}]
+        if {abs($miss) > $worst} {
+            set worst [expr {abs($miss)}]
             set step $code
         }
     }
