@@ -344,10 +344,11 @@ survivor is listed below with what was run on it.
      - xmg2_2 at half width: the code-63 gain moves 0.8 % and the step at
        code 4 half an LSB, inside every binding row.
      - test gap
-     - None yet. Only the stretch row dnl sees it. Schematic runs of the
-       gain bench with two of the unit's four fingers read a DNL of 0.50 to
-       0.52 LSB at the five corners, just past its 0.5 LSB, against 0.005
-       to 0.014 LSB for the block (sign-off).
+     - None yet. Schematic runs of the gain bench with two of the unit's
+       four fingers, made for this table, read a DNL of 0.50 to 0.52 LSB at
+       the five corners, just past the 0.5 LSB of the stretch row dnl and of
+       the own row dnl_met, against 0.005 to 0.014 LSB for the block
+       (sign-off). The fault has not been run on the extracted layout.
      - draw:bit2_unit_half is pending.
    * - D2
      - xrc_r1, xrc_r3 or xrc_r4 shorted: Zin rises to 121 Ohm at ss_hot,
