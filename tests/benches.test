@@ -100,8 +100,9 @@ set jobs [list \
         [orcalu::sim::deck "* replicas" $tt $replica_body [list [file join $root views preamp preamp.spice]]] \
         $replica_names]]
 
-# wrdata prints nothing that the pool could wait for, so the transfer run
-# is asked for the operating point's supply instead
+# The transfer deck writes its curves to files and prints no figure, so
+# its run is made to print the operating point's supply for the pool to
+# check.
 lset jobs 3 1 [string map {"let vh = v(vdd)" "let vh = v(vdd)\nprint vh"} [lindex $jobs 3 1]]
 lset jobs 3 2 vh
 
