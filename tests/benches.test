@@ -18,10 +18,7 @@ file mkdir $runs
 source [file join $root blocks preamp benches.tcl]
 
 proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [orcalu::text $path "$path is missing"]
 }
 
 # A committed bench deck at tt with the netlist given in place of the

@@ -58,11 +58,12 @@ proc patched {name} {
     set folder [sized_project [file join $::runs $name]]
     exec patch -p1 -d $folder -i [file join $::root tests faults $name.patch]
     exec [info nameofexecutable] [file join $folder bin orcalu] views preamp
-    set channel [open [file join $folder build preamp views preamp.spice]]
-    set text [read $channel]
-    close $channel
-    return [list $folder $text]
+    set path [file join $folder build preamp views preamp.spice]
+    return [list $folder [orcalu::text $path "$path is missing"]]
 }
+
+set halved [patched halved_bit16]
+set unregulated [patched no_regulator]
 
 proc instances {text pattern} {
     return [lsort [regexp -all -inline -line -- "^x$pattern\\M" $text]]
@@ -77,27 +78,26 @@ foreach name {halved_bit16 no_regulator} {
     } -result 1
 
     test fault-3.$name.2 "the $name patch changes both generators" -body {
-        set channel [open [file join $root tests faults $name.patch]]
-        set text [read $channel]
-        close $channel
+        set path [file join $root tests faults $name.patch]
+        set text [orcalu::text $path "$path is missing"]
         lsort [regexp -all -inline -line {^\+\+\+ \S+} $text]
     } -result {{+++ b/blocks/preamp/layout.tcl} {+++ b/blocks/preamp/netlist.tcl}}
 }
 
 test fault-3.1 {halved_bit16 leaves 8 units and 8 switch fingers in bit 4} -body {
-    lassign [patched halved_bit16] folder text
+    lassign $halved folder text
     list [llength [instances $text {mg4_\d+}]] [llength [instances $text {mg5_\d+}]] \
         [regexp -inline -line {^xswn4 .*nf=\d+} $text]
 } -result {8 32 {{xswn4 pg en4 gl4 vss sky130_fd_pr__nfet_01v8 w=16.000 l=0.15 nf=8}}}
 
 test fault-3.2 {no_regulator leaves out M2, Rc, MPD and MP2 and puts M1's gate on y} -body {
-    lassign [patched no_regulator] folder text
+    lassign $unregulated folder text
     list [instances $text {(m2|mp2|mpd|rc\w*|pdvg)}] [regexp -inline -line {^xm1 \S+ \S+} $text] \
         [regexp -all -line {\mvg1\M} $text]
 } -result {{} {{xm1 nd y}} 0}
 
 test fault-3.3 {the no_regulator copy has no DC path with pd high} -body {
-    lassign [patched no_regulator] folder text
+    lassign $unregulated folder text
     exec [info nameofexecutable] [file join $folder bin orcalu] dcpath preamp
 } -result "orcalu: no DC path from vdd to vss with pd high in preamp"
 

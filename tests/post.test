@@ -326,7 +326,7 @@ proc linearity_lines {{scale {}} {settle {}}} {
     set lines {}
     dict for {name run} $preamp::benches::runs {
         foreach charge $preamp::benches::charges_fc {
-            set tag ${name}_[format %04d $charge]
+            set tag [preamp::benches::pulse_tag $name $charge]
             set factor [expr {[dict exists $scale $tag] ? [dict get $scale $tag] : 1.0}]
             set left [expr {[dict exists $settle $tag] ? [dict get $settle $tag] : 0.0}]
             set ideal [expr {[dict get $run code] / 16.0 * $charge * $factor}]

@@ -106,7 +106,12 @@ proc preamp::benches::finger {sizes device} {
     return "w=[dict get $size w] l=[dict get $size l]"
 }
 
-proc preamp::benches::linearity_run {name code out fingers} {
+# The figure names of one run's pulse: code16_0160 and so on.
+proc preamp::benches::pulse_tag {name charge} {
+    return ${name}_[format %04d $charge]
+}
+
+proc preamp::benches::linearity_run {name code out mf_fingers} {
     variable charges_fc
     variable spacing_ns
     variable pulse_ns
@@ -121,7 +126,7 @@ proc preamp::benches::linearity_run {name code out fingers} {
     foreach charge $charges_fc {
         set from [expr {[pulse_start $index] - 50}]
         set to [expr {$from + $spacing_ns}]
-        set tag ${name}_[format %04d $charge]
+        set tag [pulse_tag $name $charge]
         lappend lines \
             "meas tran qi_$tag integ i(vout) from=${from}n to=${to}n" \
             "meas tran ie_$tag find i(vout) at=${to}n" \
@@ -140,7 +145,7 @@ proc preamp::benches::linearity_run {name code out fingers} {
         "let nd_in = v(xdut.nd) - v(in)" \
         "let mb1_sat = v(in) - @m.xrep_mb1.msky130_fd_pr__nfet_01v8\[vdsat\]" \
         "let m1_sat = v(xdut.nd) - v(in) - @m.xrep_m1.msky130_fd_pr__nfet_01v8\[vdsat\]" \
-        "let mf_ua = @m.xrep_mf.msky130_fd_pr__nfet_01v8\[id\] * [dict get $fingers mf] * 1e6" \
+        "let mf_ua = @m.xrep_mf.msky130_fd_pr__nfet_01v8\[id\] * $mf_fingers * 1e6" \
         "meas tran in_min_v_$name min v(in) $window" \
         "meas tran nd_in_min_v_$name min nd_in $window" \
         "meas tran mb1_margin_v_$name min mb1_sat $window" \
@@ -158,10 +163,10 @@ proc preamp::benches::linearity_run {name code out fingers} {
 
 proc preamp::benches::linearity_fields {sizes} {
     variable runs
-    set fingers [dict create mf [dict get [orcalu::sizes::device $sizes mf] nf]]
+    set mf_fingers [dict get [orcalu::sizes::device $sizes mf] nf]
     set lines {}
     dict for {name run} $runs {
-        lappend lines {*}[linearity_run $name [dict get $run code] [dict get $run out] $fingers]
+        lappend lines {*}[linearity_run $name [dict get $run code] [dict get $run out] $mf_fingers]
     }
     return [dict create PULSES [pulses] RUNS [join $lines \n] \
         MB1 [finger $sizes mb1] M1 [finger $sizes m1] MF [finger $sizes mf]]
@@ -175,7 +180,7 @@ proc preamp::benches::linearity_post {folder} {
     set names {}
     dict for {name run} $runs {
         foreach charge $charges_fc {
-            set tag ${name}_[format %04d $charge]
+            set tag [pulse_tag $name $charge]
             lappend names q_$tag settle_$tag
         }
     }
@@ -186,7 +191,7 @@ proc preamp::benches::linearity_post {folder} {
         set code [dict get $run code]
         set outputs {}
         foreach charge $charges_fc {
-            set tag ${name}_[format %04d $charge]
+            set tag [pulse_tag $name $charge]
             set limit [expr {$settle * $code / 16.0 * $charge / $pulse_ns}]
             set left [dict get $figures settle_$tag]
             if {abs($left) > $limit} {
