@@ -80,7 +80,12 @@ test pending-1.2 {the two survivors of the fault draw stand on the pending list}
     lmap key {draw:bit2_unit_half draw:rc_segment_short} {dict exists $rows $key}
 } -result {1 1}
 
-test pending-1.3 {a row without a reason fails the reader} -body {
+test pending-1.3 {the crossing row and the draws of seed 20261223 stand on the pending list} -body {
+    set rows [rows $pending]
+    lmap key {crossing:idd_active_ss_cold_rlow draw:startup_short draw:switch_half} {dict exists $rows $key}
+} -result {1 1 1}
+
+test pending-1.4 {a row without a reason fails the reader} -body {
     file mkdir $runs
     put [file join $runs bare] "stretch:dnl\n"
     rows [file join $runs bare]
