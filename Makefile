@@ -13,17 +13,21 @@ GDS     := $(BUILD)/$(BLOCK).gds
 LIB     := $(wildcard lib/orcalu/*.tcl)
 BENCHES := $(wildcard blocks/$(BLOCK)/benches/*.sp)
 
-.PHONY: all size views layout commit-views test signoff clean
+.PHONY: all kit size views layout commit-views sim test signoff clean
 
-all: $(VIEWS) $(GDS)
+all: kit $(VIEWS) $(GDS)
 	@echo
 	@cat $(BUILD)/margins.txt
+
+# checked before sizing, and order-only so it never dates the sizes
+kit:
+	$(ORCALU) kit
 
 size: $(SIZES)
 views: $(VIEWS)
 layout: $(GDS)
 
-$(SIZES): blocks/$(BLOCK)/spec.tcl blocks/$(BLOCK)/size.tcl signoff/$(BLOCK).limits.toml $(LIB)
+$(SIZES): blocks/$(BLOCK)/spec.tcl blocks/$(BLOCK)/size.tcl signoff/$(BLOCK).limits.toml $(LIB) | kit
 	$(ORCALU) size $(BLOCK)
 
 $(VIEWS): $(SIZES) blocks/$(BLOCK)/netlist.tcl blocks/$(BLOCK)/benches.tcl $(BENCHES) $(LIB)
@@ -36,6 +40,13 @@ $(GDS): $(SIZES) blocks/$(BLOCK)/layout.tcl lib/orcalu/layout.tcl lib/orcalu/siz
 # the committed views under views/ are copies of the built ones
 commit-views: $(VIEWS)
 	$(ORCALU) commit $(BLOCK)
+
+# one bench at one corner on the schematic and decks built from the
+# current specification, which may differ from the committed views
+BENCH  ?= zin
+CORNER ?= tt
+sim: $(VIEWS)
+	signoff sim signoff/$(BLOCK).toml $(BENCH) --corner $(CORNER) --schematic -D views=$(BUILD)/views
 
 test:
 	tclsh tests/all.tcl

@@ -258,8 +258,28 @@ test kit-3.1 {the header of ss_cold takes ss fets and high res and cap} -body {
     }] [regexp -line {^\.temp -40$} $header] [regexp -line {^\.param vdd=1.71$} $header]
 } -result [list [list \
     parameters_fet_ss.spice parameters_res_high.spice parameters_cap_high.spice \
-    models_global.spice models_fet.spice models_resistors.spice models_capacitors.spice \
+    models_global.spice models_fet.spice models_bjt.spice models_diodes.spice \
+    models_resistors.spice models_capacitors.spice ss.spice specialized_cells.spice \
+    res_high__cap_high.spice res_high__cap_high__lin.spice \
     sky130_fd_pr__model__res.model.spice] 1 1]
+
+test kit-3.1.0 {the header's solver options are signoff's} -body {
+    set text [slurp [file join $root signoff preamp.toml]]
+    if {![regexp {(?n)^\[spice\]\n(?:#.*\n|\s*\n)*options\s*=\s*"([^"]*)"} $text -> signoff]} {
+        error "signoff/preamp.toml has no \[spice\] options"
+    }
+    list [regexp -line -inline {^\.option .*$} [orcalu::kit::header $tt]] $signoff
+} -result {{{.option klu}} klu}
+
+test kit-3.1.1 {the header of tt takes the typical rescap files} -body {
+    lmap line [split [orcalu::kit::header $tt] \n] {
+        expr {[regexp {^\.include ".*/(corners/[^"]+|rescap/res_[^"]+)"$} $line -> file] ? $file : [continue]}
+    }
+} -result {corners/tt.spice corners/tt/specialized_cells.spice rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice}
+
+test kit-3.1.2 {a corner of high res with nominal cap has no rescap file in the kit} -body {
+    orcalu::kit::header [dict merge $tt {res high cap nom}]
+} -returnCodes error -result "kit sky130A lacks ../rescap/res_high__cap_typical.spice"
 
 test kit-3.2 {every process and res and cap value gives a header} -body {
     set count 0
@@ -328,5 +348,102 @@ test kit-3.8 {a kit short of one model file fails and names it} -body {
         set ::env(PDK_ROOT) $saved
     }
 } -returnCodes error -result "kit sky130A lacks models_capacitors.spice"
+
+# -----------------------------------------------------------------------------
+# Hand run against signoff
+# -----------------------------------------------------------------------------
+
+# The gain bench run as the README gives it, from `orcalu header`, and by
+# `signoff sim --schematic`.  Every gain must agree to the coarser of the
+# two printed precisions.
+proc hand_gain {corner} {
+    global root runs
+    set folder [file join $runs hand_$corner]
+    file delete -force $folder
+    file mkdir $folder
+    set header [exec [info nameofexecutable] [file join $root bin orcalu] header $corner]
+    set init {}
+    foreach line [split $header \n] {
+        if {[regexp {^\*   (set .*)$} $line -> setting]} {
+            lappend init $setting
+        }
+    }
+    if {![llength $init]} {
+        error "orcalu header $corner gives no .spiceinit lines"
+    }
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join $init \n]
+    close $channel
+    set channel [open [file join $folder $corner.spice] w]
+    puts $channel $header
+    close $channel
+    set bench [split [slurp [file join $root views preamp benches gain.spice]] \n]
+    set channel [open [file join $folder gain.sp] w]
+    puts $channel [join [list [lindex $bench 0] ".include $corner.spice" \
+        ".include [file join $root views preamp preamp.spice]" {*}[lrange $bench 1 end]] \n]
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        exec ngspice -b gain.sp 2>@1
+    } finally {
+        cd $here
+    }
+}
+
+proc signoff_gain {corner} {
+    global root
+    set here [pwd]
+    cd $root
+    try {
+        exec signoff sim signoff/preamp.toml gain --corner $corner --schematic 2>@1
+    } finally {
+        cd $here
+    }
+    return [slurp [file join $root build signoff preamp.sim.gain spec gain $corner run.log]]
+}
+
+# Names of the gains that differ, with both printings
+proc gain_differences {hand signoff} {
+    set names {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend names gain_code$code
+    }
+    set off {}
+    foreach name $names {
+        set pattern "(?n)^\\s*$name\\s*=\\s*(\\S+)"
+        if {![regexp $pattern $hand -> first] || ![regexp $pattern $signoff -> second]} {
+            error "$name is not printed by both runs"
+        }
+        if {![orcalu::sim::same $first $second]} {
+            lappend off $name $first $second
+        }
+    }
+    return $off
+}
+
+foreach {number corner} {1 tt 2 ss_cold} {
+    test kit-4.$number "a hand run of the gain bench at $corner agrees with signoff sim" -body {
+        gain_differences [hand_gain $corner] [signoff_gain $corner]
+    } -result {}
+}
+
+test kit-4.3 {the comparison fails when a run lacks a gain} -body {
+    gain_differences "gain_code0 = 1.000001e+00" "gain_code0 = 1.000000e+00"
+} -returnCodes error -result "gain_code1 is not printed by both runs"
+
+test kit-4.4 {the comparison lists a gain one printed digit apart} -body {
+    set hand {}
+    set other {}
+    for {set code 0} {$code < 64} {incr code} {
+        append hand "gain_code$code = 1.000000e+00\n"
+        set value 1.000000e+00
+        if {$code == 5} {
+            set value 1.000001e+00
+        }
+        append other "gain_code$code = $value\n"
+    }
+    gain_differences $hand $other
+} -result {gain_code5 1.000000e+00 1.000001e+00}
 
 cleanupTests

@@ -122,18 +122,65 @@ test spec-3.1 {a corner is found by its name} -body {
 
 test spec-3.2 {a corner of an unknown name fails} -body {
     orcalu::spec::corner $limits sf_hot
-} -returnCodes error -match glob -result "*has no corner 'sf_hot'"
+} -returnCodes error -match glob -result "*has no corner 'sf_hot' (corners: tt, ss_cold, ss_hot, ff_cold, ff_hot)"
 
 test spec-3.3 {a corner name must match whole} -body {
     orcalu::spec::corner $limits ss
-} -returnCodes error -match glob -result "*has no corner 'ss'"
+} -returnCodes error -match glob -result "*has no corner 'ss' (corners: tt, ss_cold, *)"
 
 test spec-3.4 {a corner name must match in case} -body {
     orcalu::spec::corner $limits TT
-} -returnCodes error -match glob -result "*has no corner 'TT'"
+} -returnCodes error -match glob -result "*has no corner 'TT' (corners: tt, *)"
 
 test spec-3.5 {the corners of a missing file fail} -body {
     orcalu::spec::corners [case spec_missing.toml]
 } -returnCodes error -match glob -result "*is missing*"
+
+# -----------------------------------------------------------------------------
+# Keys and values of a block's targets
+# -----------------------------------------------------------------------------
+
+source [file join $root blocks preamp size.tcl]
+
+proc targets {path} {
+    return [orcalu::spec::targets $path $preamp::size::targets]
+}
+
+# The default targets of the preamplifier with the text of one line changed.
+proc edited_spec {name line text} {
+    set channel [open [file join $::root blocks preamp spec.tcl]]
+    set spec [read $channel]
+    close $channel
+    set path [file join $::runs $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line "^(\\s*)$line\\s.*\$" $spec "\\1$text"]
+    close $channel
+    return $path
+}
+
+test spec-4.1 {a unit after a value is named as a word that is no key} -body {
+    targets [case spec_extra_word.tcl]
+} -returnCodes error -match glob \
+    -result "specification */spec_extra_word.tcl: key 'detector_pf' = '10.0' is followed by 'pF', which is no key"
+
+test spec-4.2 {a last key without its value is named} -body {
+    targets [case spec_odd_list.tcl]
+} -returnCodes error -match glob \
+    -result "specification */spec_odd_list.tcl: key 'bits' has no value"
+
+test spec-4.3 {a key followed by another key is named with both} -body {
+    targets [case spec_key_without_value.tcl]
+} -returnCodes error -match glob \
+    -result "specification */spec_key_without_value.tcl: key 'core_ua' has no value before key 'i1_ua'"
+
+test spec-4.4 {a second value is named after the first} -body {
+    targets [edited_spec second_value peak_ua "peak_ua 484.0 500.0"]
+} -returnCodes error -match glob \
+    -result "specification */second_value.tcl: key 'peak_ua' = '484.0' is followed by '500.0', which is no key"
+
+test spec-4.5 {a word after the last value is named} -body {
+    targets [edited_spec last_word bits "bits 6 units"]
+} -returnCodes error -match glob \
+    -result "specification */last_word.tcl: key 'bits' = '6' is followed by 'units', which is no key"
 
 cleanupTests

@@ -23,6 +23,26 @@ proc orcalu {folder args} {
     return [run $folder tclsh bin/orcalu {*}$args]
 }
 
+# Exit status, stdout and stderr of a command run in folder.
+proc streams {folder args} {
+    global runs
+    file mkdir $runs
+    set errors [file join $runs stderr.txt]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec {*}$args 2> $errors} output options]
+    cd $here
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "cannot run '$args': $output"
+        }
+        set status [lindex $code 2]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    return [list $status $output [string trimright [slurp $errors] \n]]
+}
+
 # Every file under build/preamp with its bytes.
 proc outputs {folder} {
     set digests [dict create]
@@ -102,7 +122,7 @@ set refused {
     spec_misspelt_key.tcl          {*blocks/preamp/spec.tcl: unknown key 'detecter_pf'*}
     spec_missing_key.tcl           {*blocks/preamp/spec.tcl lacks 'peak_ua' (from 10 to 5000 uA)}
     spec_duplicate_key.tcl         {*blocks/preamp/spec.tcl: key 'core_ua' is given twice}
-    spec_odd_list.tcl              {*blocks/preamp/spec.tcl: 'spec' is not a list of keys and values}
+    spec_odd_list.tcl              {*blocks/preamp/spec.tcl: key 'bits' has no value}
     spec_no_spec.tcl               {*blocks/preamp/spec.tcl sets no 'spec'}
     spec_missing_brace.tcl         {*blocks/preamp/spec.tcl cannot be read: the command on line 5 has a brace*}
     spec_runs_command.tcl          {*blocks/preamp/spec.tcl cannot be read: invalid command name "exec"}
@@ -125,6 +145,8 @@ set refused {
     spec_follower_small_mim.tcl    {orcalu: sizing stops: MIM cnd needs a side of 83.630 um, outside the 2.0 to 70.0 um that is drawn}
     spec_margin_past.tcl           {orcalu: sizing stops, so no sizes are written: headroom: margin_pg_peak_v = -8.7*e-05 at tt against min 0 V, 8.7*e-05 V short}
     spec_idd_past.tcl              {orcalu: sizing stops, so no sizes are written: row idd_active: idd_active_ua = 100.03* at tt against max 100 uA, 0.03* uA short}
+    spec_extra_word.tcl            {*blocks/preamp/spec.tcl: key 'detector_pf' = '10.0' is followed by 'pF', which is no key}
+    spec_key_without_value.tcl     {*blocks/preamp/spec.tcl: key 'core_ua' has no value before key 'i1_ua'}
 }
 
 set number 0
@@ -226,7 +248,7 @@ test trial-5.1 {orcalu header prints the .spiceinit lines and the corner header}
 
 test trial-5.2 {orcalu header of an unknown corner fails in one line} -body {
     orcalu $root header nocorner
-} -result {1 {orcalu: */signoff/preamp.limits.toml has no corner 'nocorner'}} \
+} -result {1 {orcalu: */signoff/preamp.limits.toml has no corner 'nocorner' (corners: tt, ss_cold, ss_hot, ff_cold, ff_hot)}} \
     -match glob
 
 test trial-5.3 {a bench run by hand as the README gives it prints its figures} -body {
@@ -255,5 +277,122 @@ test trial-5.3 {a bench run by hand as the README gives it prints its figures} -
     set zin [dict get [orcalu::sim::figures $output zin_1mhz_ohm] zin_1mhz_ohm]
     list $status [expr {$zin > 20 && $zin < 200}]
 } -result {0 1}
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+set verbs {{size NAME} {views NAME} {commit NAME} {layout NAME} {dcpath NAME}
+           {header CORNER} {post NAME BENCH} kit help}
+
+test trial-6.1 {orcalu help lists every command on one line each} -body {
+    lassign [streams $root tclsh bin/orcalu help] status output errors
+    set lines [split $output \n]
+    list $status $errors [lmap verb $verbs {
+        llength [lsearch -all -regexp $lines "^\\s+[string map {{ } {\s+}} $verb]\\s{2,}\\S"]
+    }]
+} -result {0 {} {1 1 1 1 1 1 1 1 1}}
+
+foreach {number option} {2 -h 3 --help} {
+    test trial-6.$number "orcalu $option is orcalu help" -body {
+        set help [streams $root tclsh bin/orcalu help]
+        lassign [streams $root tclsh bin/orcalu $option] status output errors
+        list $status [expr {$output eq [lindex $help 1]}] $errors
+    } -result {0 1 {}}
+}
+
+test trial-6.4 {orcalu without arguments prints its usage} -body {
+    streams $root tclsh bin/orcalu
+} -result {2 {} {usage: orcalu COMMAND [ARGUMENT ...]; `orcalu help` lists the commands}}
+
+test trial-6.5 {an unknown command is named} -body {
+    streams $root tclsh bin/orcalu xyz preamp
+} -result {2 {} {orcalu: unknown command 'xyz'; `orcalu help` lists the commands}}
+
+set number 0
+foreach {line usage} {
+    size                  {orcalu size NAME}
+    {post preamp}         {orcalu post NAME BENCH}
+    {header tt ss_cold}   {orcalu header CORNER}
+    {kit preamp}          {orcalu kit}
+    {help size}           {orcalu help}
+} {
+    set command [lindex $line 0]
+    test trial-6.6.[incr number] "orcalu $line names the arguments of $command" -body {
+        streams $root tclsh bin/orcalu {*}$line
+    } -result [list 2 {} "orcalu: wrong number of arguments for $command, use: $usage"]
+}
+
+test trial-6.7.1 {an unknown bench is refused before SIGNOFF_DIR, with the post scripts} -body {
+    lassign [streams $root env -u SIGNOFF_DIR tclsh bin/orcalu post preamp nosuch] status output errors
+    list $status $output [llength [split $errors \n]] [string match \
+        "orcalu: preamp has no bench 'nosuch' (benches with a post script: gain, linearity, transfer*)" $errors]
+} -result {1 {} 1 1}
+
+test trial-6.7.2 {a bench without a post script is refused before SIGNOFF_DIR} -body {
+    streams $root env -u SIGNOFF_DIR tclsh bin/orcalu post preamp zin
+} -result {1 {} {orcalu: bench zin has no post script}}
+
+test trial-6.8 {the gain post script on a zin run names the run.log and the likely cause} -body {
+    set folder [file join $runs zin_run]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder run.log] w]
+    puts $channel "Circuit: * zin bench\n\nzin_1mhz_ohm        =  1.23456e+02"
+    close $channel
+    lassign [streams $root env SIGNOFF_DIR=$folder tclsh bin/orcalu post preamp gain] status output errors
+    list $status $output $errors
+} -result [list 1 {} "orcalu: [file join $runs zin_run run.log] holds no gain bench output\
+    (figure gain_code0 is missing), so it is likely another bench's run or a failed run"]
+
+# -----------------------------------------------------------------------------
+# Kit check
+# -----------------------------------------------------------------------------
+
+set kit_hint "PDK_ROOT must name the folder that holds the sky130A kit,\
+    with its models and Magic files under \$PDK_ROOT/sky130A/libs.tech"
+
+test trial-7.1 {orcalu kit finds the kit in one line} -body {
+    streams $root tclsh bin/orcalu kit
+} -result {0 {orcalu: PDK_ROOT holds the sky130A kit's continuous models and Magic files} {}}
+
+test trial-7.2 {orcalu kit without PDK_ROOT says what it must hold} -body {
+    streams $root env -u PDK_ROOT tclsh bin/orcalu kit
+} -result [list 1 {} "orcalu: PDK_ROOT is not set; $kit_hint"]
+
+test trial-7.3 {orcalu header without PDK_ROOT writes nothing to stdout} -body {
+    streams $root env -u PDK_ROOT tclsh bin/orcalu header tt
+} -result [list 1 {} "orcalu: PDK_ROOT is not set; $kit_hint"]
+
+# A kit folder with the models but without the Magic files, which are then
+# added one at a time.
+set fake [file join $runs fake_pdk]
+file delete -force $fake
+file mkdir [file join $fake sky130A libs.tech combined continuous]
+set number 0
+foreach {file missing} {
+    sky130A.magicrc  {Magic startup file under PDK_ROOT (*/sky130A/libs.tech/magic/sky130A.magicrc)}
+    sky130A.tech     {Magic technology file under PDK_ROOT (*/sky130A/libs.tech/magic/sky130A.tech)}
+} {
+    test trial-7.4.[incr number] "orcalu kit names a missing $file" -body {
+        lassign [streams $root env PDK_ROOT=$fake tclsh bin/orcalu kit] status output errors
+        list $status $output [string match "orcalu: kit sky130A has no $missing; $kit_hint" $errors]
+    } -result {1 {} 1}
+    file mkdir [file join $fake sky130A libs.tech magic]
+    close [open [file join $fake sky130A libs.tech magic $file] w]
+}
+
+test trial-7.5 {make without PDK_ROOT stops at the kit before sizing} -body {
+    set bare [copy_project [file join $runs bare]]
+    lassign [run $bare env -u PDK_ROOT make --no-print-directory] status output
+    set lines [split $output \n]
+    list [expr {$status != 0}] [lrange $lines 0 1] [file exists [file join $bare build]]
+} -result [list 1 [list {tclsh bin/orcalu kit} "orcalu: PDK_ROOT is not set; $kit_hint"] 0]
+
+test trial-7.6 {make checks the kit first and leaves built sizes as they are} -body {
+    lassign [run $project make --no-print-directory] status output
+    set lines [split $output \n]
+    list $status [lrange $lines 0 1] [llength [lsearch -all -glob $lines "*orcalu size*"]]
+} -result {0 {{tclsh bin/orcalu kit} {orcalu: PDK_ROOT holds the sky130A kit's continuous models and Magic files}} 0}
 
 cleanupTests

@@ -3,7 +3,10 @@
 # =============================================================================
 
 namespace eval preamp::benches {
-    variable names {zin gain supply linearity transfer}
+    variable names {zin gain supply linearity transfer startup}
+
+    # benches with a post script, each in its own NAME_post
+    variable posts {gain linearity transfer startup}
 
     # linearity: 10 ns pulses with 1 ns edges, one every spacing_ns.  The
     # output must be back within settle of a pulse's ideal current before
@@ -27,6 +30,13 @@ namespace eval preamp::benches {
     variable per_decade  40
     variable from_hz     1e4
     variable to_hz       1e9
+
+    # startup: supply ramps, the wake after each ramp with pd held high,
+    # and the time after the ramp at which the block is read
+    variable ramps_us   {1 100}
+    variable wake_us    1
+    variable settle_us  20
+    variable nodes      {in in nd xdut.nd pg xdut.pg vg1 xdut.vg1}
 }
 
 proc preamp::benches::code_lines {code} {
@@ -269,6 +279,87 @@ proc preamp::benches::transfer_post {folder} {
 }
 
 # -----------------------------------------------------------------------------
+# Start-up
+# -----------------------------------------------------------------------------
+
+proc preamp::benches::startup_runs {} {
+    variable ramps_us
+    set runs {}
+    foreach ramp $ramps_us {
+        lappend runs ramp$ramp [list ramp $ramp wake 0] ramp${ramp}_wake [list ramp $ramp wake 1]
+    }
+    return $runs
+}
+
+proc preamp::benches::startup_fields {} {
+    variable wake_us
+    variable settle_us
+    variable nodes
+    set lines {}
+    dict for {name run} [startup_runs] {
+        set ramp [dict get $run ramp]
+        set pd "0 0"
+        set comment "pd low"
+        if {[dict get $run wake]} {
+            set wake [expr {$ramp + $wake_us}]
+            set pd "0 0 ${ramp}u \$vhigh ${wake}u \$vhigh [expr {$wake + 0.01}]u 0"
+            set comment "pd high, wake ${wake_us} us after the ramp"
+        }
+        set at [expr {$ramp + $settle_us}]u
+        lappend lines "" "* $name: ramp of $ramp us, $comment" \
+            "alter @vdd\[pwl\] = \[ 0 0 ${ramp}u \$vhigh \]" \
+            "alter @vpd\[pwl\] = \[ $pd \]" \
+            "tran 10n $at 0 100n" \
+            "meas tran idd_$name find i(vdd) at=$at" \
+            "let idd_${name}_ua = -idd_$name * 1e6"
+        foreach {node probe} $nodes {
+            lappend lines "meas tran ${node}_${name}_v find v($probe) at=$at"
+        }
+        lappend lines "print idd_${name}_ua"
+    }
+    return [dict create RUNS [join $lines \n]]
+}
+
+# The supply current 20 us after each ramp against the operating point's,
+# and the largest distance of a probed node from its operating point.
+proc preamp::benches::startup_post {folder} {
+    variable nodes
+    set names [list idd_op_ua]
+    foreach {node probe} $nodes {
+        lappend names ${node}_op_v
+    }
+    set runs [dict keys [startup_runs]]
+    foreach name $runs {
+        lappend names idd_${name}_ua
+        foreach {node probe} $nodes {
+            lappend names ${node}_${name}_v
+        }
+    }
+    set figures [orcalu::sim::figures [run_log $folder] $names]
+
+    set reference [dict get $figures idd_op_ua]
+    if {$reference <= 0} {
+        error "the operating point draws [format %.4g $reference] uA; a started block draws current"
+    }
+    set errors [dict create]
+    set shifts [dict create]
+    foreach name $runs {
+        dict set errors $name [expr {100.0 * abs([dict get $figures idd_${name}_ua] - $reference) / $reference}]
+        foreach {node probe} $nodes {
+            dict set shifts ${node}_$name \
+                [expr {abs([dict get $figures ${node}_${name}_v] - [dict get $figures ${node}_op_v])}]
+        }
+    }
+    lassign [orcalu::post::greatest $errors] run worst
+    lassign [orcalu::post::greatest $shifts] where shift
+    set result [list startup_idd_error_pct $worst startup_node_shift_mv [expr {1e3 * $shift}]]
+    foreach name $runs {
+        lappend result startup_idd_error_${name}_pct [dict get $errors $name]
+    }
+    return $result
+}
+
+# -----------------------------------------------------------------------------
 # Fields and post scripts
 # -----------------------------------------------------------------------------
 
@@ -284,6 +375,7 @@ proc preamp::benches::fields {name spec {sizes {}}} {
         supply    { return $detector }
         linearity { return [dict merge [linearity_fields $sizes] $detector] }
         transfer  { return [dict merge [transfer_fields] $detector] }
+        startup   { return [dict merge [startup_fields] $detector] }
         default   { return {} }
     }
 }
@@ -295,10 +387,9 @@ proc preamp::benches::run_log {folder} {
 
 # Figures of a bench that need more than a measure, as name and value.
 proc preamp::benches::post {name folder} {
-    switch -- $name {
-        gain      { return [gain_post $folder] }
-        linearity { return [linearity_post $folder] }
-        transfer  { return [transfer_post $folder] }
-        default   { error "bench $name has no post script" }
+    variable posts
+    if {$name ni $posts} {
+        error "bench $name has no post script"
     }
+    return [${name}_post $folder]
 }

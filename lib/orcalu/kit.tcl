@@ -14,14 +14,24 @@ namespace eval orcalu::kit {
     variable process_files {tt tt ss ss ff ff sf sf fs fs}
     variable rescap_files  {typical nom nom nom high high low low}
 
-    # the last file holds the fixed-width resistor names that Magic extracts
+    # the rescap files spell the nominal resistor and capacitor typical
+    variable rescap_spellings {nom typical high high low low}
+
     variable models {
         models_global.spice
         models_fet.spice
+        models_bjt.spice
+        models_diodes.spice
         models_resistors.spice
         models_capacitors.spice
-        ../rescap/sky130_fd_pr__model__res.model.spice
     }
+
+    # the fixed-width resistor names that Magic extracts, which no corner
+    # section of the kit reads
+    variable extracted_names ../rescap/sky130_fd_pr__model__res.model.spice
+
+    # the solver of signoff's decks (the [spice] options of signoff/preamp.toml)
+    variable solver {klu}
 
     # the kit's own switches, set before any parameter file is read
     variable switches {
@@ -81,13 +91,18 @@ proc orcalu::kit::device {kind} {
 # -----------------------------------------------------------------------------
 
 # The kit's library file pairs ss and ff transistors only with nominal res
-# and cap, and two of its sections in one deck stop ngspice, so every corner
-# is assembled here from the parameter files and the continuous models.
+# and cap, and two of its sections in one deck stop ngspice.  Every corner
+# is therefore assembled as the kit's section for its process is, with the
+# corner's res and cap files in place of the nominal ones, which is also
+# what signoff's decks read.
 proc orcalu::kit::header {corner args} {
     variable process_files
     variable rescap_files
+    variable rescap_spellings
     variable models
+    variable extracted_names
     variable switches
+    variable solver
 
     set options [dict merge {kit sky130A mismatch 0} $args]
     set kit [dict get $options kit]
@@ -113,11 +128,15 @@ proc orcalu::kit::header {corner args} {
         set $key [dict get $rescap_files $value]
     }
 
-    set files [list \
-        parameters_fet_[dict get $process_files $process].spice \
-        parameters_res_$res.spice \
-        parameters_cap_$cap.spice]
-    lappend files {*}$models
+    set fets [dict get $process_files $process]
+    set rescap res_[dict get $rescap_spellings $res]__cap_[dict get $rescap_spellings $cap]
+    set files [list parameters_fet_$fets.spice parameters_res_$res.spice parameters_cap_$cap.spice]
+    lappend files {*}$models \
+        ../corners/$fets.spice \
+        ../corners/$fets/specialized_cells.spice \
+        ../rescap/$rescap.spice \
+        ../rescap/${rescap}__lin.spice \
+        $extracted_names
 
     set lines [list "* corner [dict get $corner name]: $process fets, res $res, cap $cap, kit $kit"]
     set params "mc_mm_switch=[expr {[dict get $options mismatch] ? 1 : 0}]"
@@ -132,6 +151,7 @@ proc orcalu::kit::header {corner args} {
         }
         lappend lines ".include \"$path\""
     }
+    lappend lines ".option $solver"
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=[dict get $corner vdd]"
     return [join $lines \n]\n

@@ -126,7 +126,8 @@ proc orcalu::spec::corner {path name} {
             return $corner
         }
     }
-    error "$path has no corner '$name'"
+    set names [lmap corner [corners $path] {dict get $corner name}]
+    error "$path has no corner '$name' (corners: [join $names {, }])"
 }
 
 # -----------------------------------------------------------------------------
@@ -163,9 +164,10 @@ proc orcalu::spec::targets {path schema} {
         interp delete $interp
     }
 
-    if {[catch {llength $spec} count] || $count % 2} {
+    if {[catch {llength $spec}]} {
         error "specification $path: 'spec' is not a list of keys and values"
     }
+    pairs $path $spec $schema
     set targets [dict create]
     foreach {key value} $spec {
         if {![dict exists $schema $key]} {
@@ -182,6 +184,32 @@ proc orcalu::spec::targets {path schema} {
         }
     }
     return $targets
+}
+
+# A key without its value or a word after a value shifts every later pair,
+# so the first such word is named before the keys are read.  A word that is
+# no key ends the walk and is left to the key checks, unless the word after
+# it is a key.
+proc orcalu::spec::pairs {path spec schema} {
+    set count [llength $spec]
+    for {set index 0} {$index < $count} {incr index 2} {
+        set word [lindex $spec $index]
+        set next [lindex $spec $index+1]
+        set last [expr {$index + 1 == $count}]
+        if {![dict exists $schema $word]} {
+            if {$index > 0 && ($last || [dict exists $schema $next])} {
+                lassign [lrange $spec $index-2 $index-1] key value
+                error "specification $path: key '$key' = '$value' is followed by '$word', which is no key"
+            }
+            return
+        }
+        if {$last} {
+            error "specification $path: key '$word' has no value"
+        }
+        if {[dict exists $schema $next]} {
+            error "specification $path: key '$word' has no value before key '$next'"
+        }
+    }
 }
 
 proc orcalu::spec::range {rule} {

@@ -16,6 +16,9 @@ xdut vdd 0 in out pd g0 g1 g2 g3 g4 g5 preamp
 
 .control
 set num_threads=1
+* only the vectors read below are kept, because the extracted netlist with
+* its wire resistance has over ten thousand nodes
+save v(vdd) i(vout)
 @@CODES@@
 @@OUTPUT@@
 .endc

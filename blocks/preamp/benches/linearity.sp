@@ -33,7 +33,9 @@ xrep_mf vdd rep_mfg rep_mfs rep_mfs sky130_fd_pr__nfet_01v8 @@MF@@
 .control
 set num_threads=1
 option reltol=1e-4
-save all @m.xrep_mb1.msky130_fd_pr__nfet_01v8[vdsat] @m.xrep_m1.msky130_fd_pr__nfet_01v8[vdsat]
+* only the vectors read below are kept, because the extracted netlist with
+* its wire resistance has over ten thousand nodes
+save v(vdd) i(vout) v(in) v(xdut.nd) @m.xrep_mb1.msky130_fd_pr__nfet_01v8[vdsat] @m.xrep_m1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xrep_mf.msky130_fd_pr__nfet_01v8[id]
 op
 let vh = v(vdd)

@@ -6,69 +6,12 @@ simulated and laid-out blocks for photodetector readout in power-pulsed
 calorimeters. Its first block is a current-mode charge preamplifier with a
 regulated-cascode input and a 6-bit binary current mirror.
 
-## 1 Set-up
+## 1 Requirements
 
-Two commands cover the project:
-
-    make        sizes the preamplifier from its default specification, writes its views and draws its layout
-    make test   runs the tests
-
-`make` writes everything under build/ and ends with a table of the
-predicted figures at tt beside the specification's limits and their margins.
-The committed views under views/ are copies of the built ones, refreshed with
-`make commit-views` after a change that moves them.
-
-The targets of the preamplifier are in blocks/preamp/spec.tcl. Sizing refuses
-an unknown or missing key, a value that is not a finite number and a value
-outside the range that the generators can draw (the ranges are listed in
-blocks/preamp/size.tcl). It also stops, writing no sizes, when a predicted
-headroom margin is negative or a predicted figure breaks a row of
-signoff/preamp.limits.toml. The number of input units (16) and of bits (6)
-are fixed by the drawn mirror, so spec.tcl may only repeat them. A refused
-input or a failed step prints one line and exits 1, and `ORCALU_DEBUG=1`
-adds the Tcl trace.
-
-The layout is drawn by Magic in build/preamp/layout.new, and its cells,
-preamp.gds and layout.log are moved into build/preamp only when the run ends
-cleanly. A failed run prints its first error line and keeps its log in
-build/preamp/layout.new/layout.log, while the earlier layout stays in place
-and is drawn again by the next `make`.
-
-### 1.1 Running a bench by hand
-
-One bench runs at one corner on the committed schematic with
-
-    signoff sim signoff/preamp.toml zin --corner tt --schematic
-
-which prints every figure of the bench and the row it is held to. For a
-plain ngspice run, `tclsh bin/orcalu header CORNER` prints the corner's model
-header, headed by the .spiceinit lines that ngspice 45 needs to read the
-kit's models (without `ngbehavior=hsa` it stops on them). The committed
-bench decks hold neither models nor the netlist, so both are included after
-the deck's title line:
-
-    mkdir -p build/hand && cd build/hand
-    tclsh ../../bin/orcalu header tt > tt.spice
-    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit
-    { head -1 ../../views/preamp/benches/zin.spice
-      echo '.include tt.spice'
-      echo '.include ../../views/preamp/preamp.spice'
-      tail -n +2 ../../views/preamp/benches/zin.spice; } > zin.sp
-    ngspice -b zin.sp
-
-The gain, linearity and transfer benches print raw measurements, and their
-post scripts compute dnl_lsb, the inl figures and the peaking figures from
-what the deck wrote in its run folder, ngspice's output in run.log among
-it. After `ngspice -b linearity.sp > run.log` the same figures come from
-`SIGNOFF_DIR=$PWD tclsh ../../bin/orcalu post preamp linearity`.
-The linearity bench drives single fingers of MB1, M1 and MF from copies of
-their terminal voltages, because an extracted netlist renumbers its devices
-and their saturation voltages cannot be read from it.
-
-## 2 Requirements
-
-The tools below must be on the PATH, with `PDK_ROOT` pointing at a folder
-that holds the sky130A kit.
+The tools below must be on the PATH, with `PDK_ROOT` naming the folder that
+holds the sky130A kit (its models and Magic files are read from
+`$PDK_ROOT/sky130A/libs.tech`). `tclsh bin/orcalu kit` checks the kit, and
+`make` runs that check before anything else.
 
 | tool | used for |
 |---|---|
@@ -85,13 +28,112 @@ that are not met yet stand in signoff/pending, which CI prints. The tools the
 plan names for later releases (xschem, OpenVAF, Verilator and Icarus) are
 also on this machine.
 
+## 2 Set-up
+
+Two commands cover the project:
+
+    make        sizes the preamplifier from its default specification, writes its views and draws its layout
+    make test   runs the tests
+
+`make` writes everything under build/ and ends with a table of the
+predicted figures at tt beside the specification's limits and their margins.
+The make targets are listed below.
+
+| target | does |
+|---|---|
+| `make` | checks the kit, sizes, writes the views and draws the layout |
+| `make size` | build/preamp/sizes.tcl, predicted.txt and margins.txt from blocks/preamp/spec.tcl |
+| `make views` | the schematic and bench decks under build/preamp/views |
+| `make layout` | build/preamp/preamp.gds |
+| `make commit-views` | copies the built views over the committed ones under views/preamp |
+| `make sim BENCH=zin CORNER=tt` | one bench at one corner on the views built from the current specification (section 2.2) |
+| `make signoff` | `make`, then `signoff run signoff/preamp.toml` |
+| `make test` | every test, with the listed misses of tests/misses printed |
+| `make clean` | removes build/ |
+
+The tests run their ngspice jobs in a pool of one worker a core, each in its
+own run folder with one thread. `ORCALU_WORKERS=N` caps the pool at N
+workers.
+
+The targets of the preamplifier are in blocks/preamp/spec.tcl. Sizing refuses
+an unknown or missing key, a key without its value or with an extra word
+after it, a value that is not a finite number and a value outside the range
+that the generators can draw (the ranges are listed in
+blocks/preamp/size.tcl). It also stops, writing no sizes, when a predicted
+headroom margin is negative or a predicted figure breaks a row of
+signoff/preamp.limits.toml. The number of input units (16) and of bits (6)
+are fixed by the drawn mirror, so spec.tcl may only repeat them. A refused
+input or a failed step prints one line and exits 1, and `ORCALU_DEBUG=1`
+adds the Tcl trace. `tclsh bin/orcalu help` lists the tool's commands.
+
+The layout is drawn by Magic in build/preamp/layout.new, and its cells,
+preamp.gds and layout.log are moved into build/preamp only when the run ends
+cleanly. A failed run prints its first error line and keeps its log in
+build/preamp/layout.new/layout.log, while the earlier layout stays in place
+and is drawn again by the next `make`.
+
+### 2.1 Running a bench by hand
+
+One bench runs at one corner on the committed schematic with
+
+    signoff sim signoff/preamp.toml zin --corner tt --schematic
+
+which prints every figure of the bench and the row it is held to. For a
+plain ngspice run, `tclsh bin/orcalu header CORNER` prints the corner's model
+header, headed by the .spiceinit lines that ngspice 45 needs to read the
+kit's models. Without `ngbehavior=hsa` ngspice stops on the models, but with
+`ng_nomodcheck` alone it runs on and gives wrong figures without a warning:
+the zin bench at tt then prints 64.0 Ohm instead of 69.3 Ohm. The committed
+bench decks hold neither models nor the netlist, so both are included after
+the deck's title line:
+
+    mkdir -p build/hand && cd build/hand
+    tclsh ../../bin/orcalu header tt > tt.spice
+    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit
+    { head -1 ../../views/preamp/benches/zin.spice
+      echo '.include tt.spice'
+      echo '.include ../../views/preamp/preamp.spice'
+      tail -n +2 ../../views/preamp/benches/zin.spice; } > zin.sp
+    ngspice -b zin.sp
+
+The header reads the files of the kit's library section for the corner's
+transistors, with the corner's res and cap files in place of the nominal
+ones, and sets the KLU solver, as signoff's decks do. It adds one file that
+those decks lack, the kit's fixed-width res_high_po names that Magic
+extracts, which no schematic device uses. signoff's .spiceinit also prints
+ten digits where the plain run prints seven. The gain bench run both ways
+gave all 64 gains equal to the printed precision at the five corners, and
+`make test` repeats the comparison at tt and ss_cold.
+
+The gain, linearity, transfer and startup benches print raw measurements,
+and their post scripts compute dnl_lsb, the inl figures, the peaking figures
+and the start-up error from what the deck wrote in its run folder,
+ngspice's output in run.log among it. After `ngspice -b linearity.sp >
+run.log` the same figures come from
+`SIGNOFF_DIR=$PWD tclsh ../../bin/orcalu post preamp linearity`.
+The linearity bench drives single fingers of MB1, M1 and MF from copies of
+their terminal voltages, because an extracted netlist renumbers its devices
+and their saturation voltages cannot be read from it.
+
+### 2.2 Benches on a changed specification
+
+`signoff sim` and `signoff run` read the committed views, which only
+`make commit-views` rewrites. To try a changed spec.tcl without touching
+them, run
+
+    make sim BENCH=gain CORNER=ss_cold
+
+which rebuilds build/preamp/views from the specification and runs the bench
+on that schematic and deck, through
+`signoff sim ... --schematic -D views=build/preamp/views`.
+
 ## 3 Repository
 
 The folders follow the flow, one folder a concern.
 
 | path | holds |
 |---|---|
-| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, `orcalu header CORNER` and `orcalu post NAME BENCH` |
+| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, `orcalu header CORNER`, `orcalu post NAME BENCH`, `orcalu kit` and `orcalu help` |
 | lib/orcalu/ | kit facts and corner headers, readers, netlist writer, job pool, INL, DNL and peaking, power-down check, layout primitives |
 | blocks/preamp/ | specification, sizing, schematic writer, bench templates and layout generator |
 | views/preamp/ | the committed schematic and bench decks, generated |
