@@ -13,7 +13,7 @@ GDS     := $(BUILD)/$(BLOCK).gds
 LIB     := $(wildcard lib/orcalu/*.tcl)
 BENCHES := $(wildcard blocks/$(BLOCK)/benches/*.sp)
 
-.PHONY: all kit size views layout commit-views sim test signoff clean
+.PHONY: all kit size views layout commit-views sim startup-slow test signoff clean
 
 all: kit $(VIEWS) $(GDS)
 	@echo
@@ -47,6 +47,12 @@ BENCH  ?= zin
 CORNER ?= tt
 sim: $(VIEWS)
 	signoff sim signoff/$(BLOCK).toml $(BENCH) --corner $(CORNER) --schematic -D views=$(BUILD)/views
+
+# the startup bench with 100 us supply ramps, on the extracted layout at
+# the five corners; each such ramp takes over 30 s a corner, so sign-off
+# runs the 1 us ramps only
+startup-slow: $(GDS)
+	signoff sim signoff/$(BLOCK).toml startup -D startup=startup_slow
 
 test:
 	tclsh tests/all.tcl

@@ -8,11 +8,14 @@ Design review of the charge preamplifier
 Each finding below names the case that fails without its fix, how severe it
 is, the fix or the reason there is none yet, and the test or run that covers
 it. DR1 to DR12 come from the review of the plan and DR13 from the review
-of the mirror-input change. Figures marked "sign-off"
-are from ``signoff run signoff/preamp.toml`` on the extracted layout at the
-five corners (build/signoff/preamp/spec/values.csv); figures marked
-"schematic run" are from ngspice runs of views/preamp/preamp.spice with the
-headers of lib/orcalu/kit.tcl, which no bench repeats yet.
+of the mirror-input change. Figures marked "sign-off" are from
+``signoff run signoff/preamp.toml`` of commit 5d077b2 on the layout
+extracted with wire resistance (parasitics "rc") at the five corners
+(build/signoff/preamp/spec/values.csv), and figures marked "sign-off, c"
+from the run of commit e4eefd2 on the layout extracted with capacitance
+only. Figures marked "schematic run" are from ngspice runs of
+views/preamp/preamp.spice with the headers of lib/orcalu/kit.tcl, which no
+bench repeats yet.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +34,7 @@ headers of lib/orcalu/kit.tcl, which no bench repeats yet.
        body on pg, unit of 4 fingers of 2 um by 1 um (W/L 8). The first-cut
        sizing prints the four headroom margins at tt in predicted.txt. The
        sizing test just past zero margin comes with the equation layer.
-     - zin and gain benches at ss_cold (sign-off: 107.2 Ohm, gain 1.008);
+     - zin and gain benches at ss_cold (sign-off: 152.5 Ohm, gain 1.013);
        release1:equation_layer is pending.
    * - DR2
      - tt: the Zin formula without M1's drain load gives 149 Ohm where
@@ -39,8 +42,9 @@ headers of lib/orcalu/kit.tcl, which no bench repeats yet.
      - blocks sign-off
      - size.tcl predicts Zin with the full expression (RL, A from the real
        Rc, ro2 and roP2). MP2 beside Rc carries most of M2's current.
-     - zin bench at the five corners (sign-off: 42.0 to 115.3 Ohm); the
-       prediction test is pending (release1:prediction_test).
+     - zin bench at the five corners (sign-off: 74.8 to 152.5 Ohm, and
+       42.0 to 115.3 Ohm with c, see F9); the prediction test is pending
+       (release1:prediction_test).
    * - DR3
      - pd high: Rc still joins vdd to the clamped vg1 and draws 50 uA.
      - blocks sign-off
@@ -55,7 +59,7 @@ headers of lib/orcalu/kit.tcl, which no bench repeats yet.
      - The bias core references VGS over a high-resistance poly resistor,
        and every branch is ratioed from it. Schematic runs give the core
        current -6 % from tt to ff_hot and +29 % at ff_cold.
-     - supply bench at the five corners (sign-off: 55.9 to 92.1 uA, worst
+     - supply bench at the five corners (sign-off: 55.7 to 91.4 uA, worst
        at ff_cold).
    * - DR5
      - tt, release from code 0 to 16: 81 fC land on nd and a pulse at the
@@ -93,8 +97,8 @@ headers of lib/orcalu/kit.tcl, which no bench repeats yet.
      - MB1 is 28 fingers of 2 um by 1 um at 22 uA.
      - linearity bench at the five corners, printing the lowest v(in) and
        MB1's saturation margin at 4800 fC (sign-off: v(in) at least
-       0.328 V and MB1 at least 0.249 V above its saturation voltage, both
-       at ff_hot and code 63; INL 0.28 to 0.34 % at code 16).
+       0.323 V and MB1 at least 0.244 V above its saturation voltage, both
+       at ff_hot and code 63; INL 0.23 to 0.40 % at code 16).
    * - DR10
      - A 2 um by 1 um unit gives a code-16 spread of 2.05 %.
      - degrades margin
@@ -114,7 +118,7 @@ headers of lib/orcalu/kit.tcl, which no bench repeats yet.
      - MF sits in deep n-well with its body on pg. C_nd follows the damping
        rule at code 16 (1.84 pF).
      - transfer bench at the five corners (sign-off, without standing
-       current: at most 0.53 dB at code 16, ss_cold, and 2.84 dB at code 63,
+       current: at most 0.49 dB at code 16, ss_cold, and 2.64 dB at code 63,
        ff_cold). With signal current the loop rings, see DR13.
    * - DR13
      - Code 16, 10 pF detector, standing detector current: the input loop
@@ -125,8 +129,8 @@ headers of lib/orcalu/kit.tcl, which no bench repeats yet.
        about 45 Ohm, with the coupling capacitor from nd to pg, kept
        schematic runs at or below 1.14 dB. Neither is drawn.
      - transfer bench at codes 16 and 63, at rest and with 100 to 480 uA
-       standing, at the five corners (sign-off: 7.74 to 12.59 dB at code 16
-       and 10.10 to 12.72 dB at code 63, worst at ff_cold with 480 uA).
+       standing, at the five corners (sign-off: 6.74 to 11.74 dB at code 16
+       and 9.02 to 11.60 dB at code 63, worst at ff_cold).
        preamp:spec:peaking and peaking_code63 are pending.
 
 2 Findings of this work
@@ -151,8 +155,8 @@ and drawn.
      - blocks sign-off
      - Every ratioed device is a whole number of 2 um fingers at equal
        length.
-     - gain bench at the five corners (sign-off: code-16 gain 0.995 to
-       1.014).
+     - gain bench at the five corners (sign-off: code-16 gain 0.997 to
+       1.020).
    * - F2
      - ss_hot, code 16, 160 fC: with minimum gate switches pg sits at
        0.92 V where both switch devices are near threshold, the group's gate
@@ -161,7 +165,7 @@ and drawn.
      - Each group's switch has one 2 um finger a unit, so every gate sees the
        same time constant below 1 ns. The schematic run then gives 0.995 to
        1.011 of the charge at 160 fC.
-     - linearity bench at the five corners (sign-off: 160.0 to 161.4 fC out
+     - linearity bench at the five corners (sign-off: 160.3 to 162.5 fC out
        of 160 fC at code 16).
    * - F3
      - ff_hot, wake from pd: the bias core settled into a slow relaxation
@@ -200,11 +204,11 @@ and drawn.
      - First-cut sizing (build/preamp/predicted.txt) gives Rout2·C2 of
        23.3 ns against Zin·Cin of 0.87 ns, so the plan's stability rule
        fails on paper, while runs of the extracted netlist peak at most
-       0.53 dB at code 16 and 2.84 dB at code 63.
+       0.49 dB at code 16 and 2.64 dB at code 63.
      - degrades margin
      - The closed form misses the loading at nd.
-     - transfer bench (sign-off: at most 0.53 dB at rest and code 16, but
-       12.59 dB with 480 uA standing, see DR13); release1:prediction_test
+     - transfer bench (sign-off: at most 0.49 dB at rest and code 16, but
+       11.74 dB with standing current, see DR13); release1:prediction_test
        is pending.
    * - F8
      - The linearity bench takes 63 to 70 s a corner on the extracted
@@ -237,8 +241,8 @@ below with what was run.
        pulses at code 63 ring.
      - Still open. A schematic transient undershoots 7.7 % after 640 fC at
        code 63 (ff_cold) and up to 3.6 % at code 16. The transfer bench
-       peaks 12.59 dB at code 16 and 12.72 dB at code 63 with 480 uA
-       standing at ff_cold (sign-off). Listed under preamp:spec:peaking and
+       peaks 11.74 dB at code 16 and 11.60 dB at code 63 with standing
+       current at ff_cold (sign-off). Listed under preamp:spec:peaking and
        peaking_code63.
    * - 2
      - The sequencer has no defined return to power-down.
@@ -251,8 +255,8 @@ below with what was run.
    * - 4
      - Gain is checked only with out at 0.9 V.
      - Fixed. The gain bench also runs codes 16 and 63 with out at 0.6 V
-       and 1.2 V, held by own rows (sign-off: 0.984 to 1.022 at code 16,
-       3.875 to 4.026 at code 63).
+       and 1.2 V, held by own rows (sign-off: 0.985 to 1.028 at code 16,
+       3.886 to 4.059 at code 63).
    * - 5
      - Writing the register while awake can wake a channel with ready high.
      - Not built yet. The rule is in the pending row release2:gain_register.
@@ -295,10 +299,10 @@ are not part of the project.
      - No fix yet. A feed-forward capacitor from nd to pg (an ideal 10 pF
        in one trial) or a pull-down on pg driven by nd's fall changes the
        architecture and needs its own review.
-     - linearity bench at 4800 fC (sign-off: M1 0.24 to 0.45 V short of
+     - linearity bench at 4800 fC (sign-off: M1 0.24 to 0.44 V short of
        saturation and MF cut off at every corner, the output peaking at
-       10 to 19 % of the ideal at code 63 and its charge 3.4 to 3.7 % short).
-       The INL rows still pass, at most 0.48 % (code 63, tt).
+       10 to 19 % of the ideal at code 63 and its charge 2.2 to 3.0 % short).
+       The INL rows still pass, at most 0.41 % (code 16, out at 0.6 V, tt).
    * - M3
      - The nd, MF, pg, MD loop peaks 3.9 to 12.7 dB once the mirror carries
        16 to 480 uA (worst ff_cold, code 63), and a pulse on a standing
@@ -307,7 +311,7 @@ are not part of the project.
      - degrades margin
      - No fix yet (the same feed-forward path as M2). This is case 1 of the
        second review.
-     - transfer bench (sign-off: 10.10 to 12.72 dB at code 63 with standing
+     - transfer bench (sign-off: 9.02 to 11.60 dB at code 63 with standing
        current); preamp:spec:peaking and peaking_code63 are pending.
    * - M4
      - Mismatch: mean less 4 sigma of the mirror input's rest current is
@@ -347,8 +351,9 @@ survivor is listed below with what was run on it.
      - None yet. Schematic runs of the gain bench with two of the unit's
        four fingers, made for this table, read a DNL of 0.50 to 0.52 LSB at
        the five corners, just past the 0.5 LSB of the stretch row dnl and of
-       the own row dnl_met, against 0.005 to 0.014 LSB for the block
-       (sign-off). The fault has not been run on the extracted layout.
+       the own row dnl_met, against 0.071 to 0.199 LSB for the block
+       (sign-off, 0.005 to 0.014 LSB with c). The fault has not been run on
+       the extracted layout.
      - draw:bit2_unit_half is pending.
    * - D2
      - xrc_r1, xrc_r3 or xrc_r4 shorted: Zin rises to 121 Ohm at ss_hot,

@@ -85,7 +85,8 @@ set step_body [join [list \
 # The start-up copy of the committed schematic has its start-up device's
 # gate on vss, so only the operating point finds the core running.
 set schematic [file join $root views preamp preamp.spice]
-set startup_names {idd_op_ua idd_ramp1_ua idd_ramp1_wake_ua idd_ramp100_ua idd_ramp100_wake_ua}
+set startup_names {idd_op_ua idd_ramp1_ua idd_ramp1_wake_ua}
+set slow_names {idd_op_ua idd_ramp100_ua idd_ramp100_wake_ua}
 set dead [file join $runs no_startup.spice]
 if {![regsub -line {^(xsus pc) su (vss vss )} [slurp $schematic] {\1 vss \2} dead_text]} {
     error "the committed schematic has no start-up device xsus on pc and su"
@@ -97,6 +98,8 @@ close $channel
 set jobs [list \
     [bench_job startup startup $schematic $startup_names] \
     [bench_job startup_dead startup $dead $startup_names] \
+    [bench_job startup_slow startup_slow $schematic $slow_names] \
+    [bench_job startup_slow_dead startup_slow $dead $slow_names] \
     [bench_job linearity linearity [file join $cases standin_square_law.sp] \
         {q_code16_4800 q_out120_4800 peak_pct_code16 undershoot_pct_code16 in_min_v_code16
          nd_in_min_v_code16 mb1_margin_v_code16 m1_margin_v_code16 mf_min_ua_code16}] \
@@ -114,8 +117,8 @@ set jobs [list \
 # The transfer deck writes its curves to files and prints no figure, so
 # its run is made to print the operating point's supply for the pool to
 # check.
-lset jobs 5 1 [string map {"let vh = v(vdd)" "let vh = v(vdd)\nprint vh"} [lindex $jobs 5 1]]
-lset jobs 5 2 vh
+lset jobs 7 1 [string map {"let vh = v(vdd)" "let vh = v(vdd)\nprint vh"} [lindex $jobs 7 1]]
+lset jobs 7 2 vh
 
 # each run on its own, so one failed run leaves the others' results
 set results [dict create]
@@ -251,19 +254,25 @@ test benches-3.1 {the gain bench gives the DNL of a planted bit weight} -body {
 # -----------------------------------------------------------------------------
 
 test benches-5.1 {the committed schematic starts from every ramp within the row} -body {
-    ran startup
-    set figures [preamp::benches::post startup [file join $runs startup]]
-    expr {[dict get $figures startup_idd_error_pct] < 2.0}
-} -result 1
+    lmap bench {startup startup_slow} {
+        ran $bench
+        set figures [preamp::benches::post $bench [file join $runs $bench]]
+        expr {[dict get $figures startup_idd_error_pct] < 2.0}
+    }
+} -result {1 1}
 
 # Without its start-up device the core stays off after each ramp and draws
 # leakage only, about 100 % below the operating point.
 test benches-5.2 {a copy without start-up reads about 100 % off after every ramp} -body {
-    ran startup_dead
-    set figures [preamp::benches::post startup [file join $runs startup_dead]]
-    lmap run {ramp1 ramp1_wake ramp100 ramp100_wake} {
-        expr {[dict get $figures startup_idd_error_${run}_pct] > 99.0}
+    set far {}
+    foreach {bench ramps} {startup {ramp1 ramp1_wake} startup_slow {ramp100 ramp100_wake}} {
+        ran ${bench}_dead
+        set figures [preamp::benches::post $bench [file join $runs ${bench}_dead]]
+        foreach run $ramps {
+            lappend far [expr {[dict get $figures startup_idd_error_${run}_pct] > 99.0}]
+        }
     }
+    set far
 } -result {1 1 1 1}
 
 test benches-5.3 {both copies find the same operating point} -body {

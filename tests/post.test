@@ -395,18 +395,18 @@ test post-5.12 {a missing curve fails the transfer post script} -body {
 } -returnCodes error -result "curve transfer_c63_i480.txt is missing"
 
 # A startup log with the operating point at 70 uA, each run's supply
-# current from currents (ramp1 ramp1_wake ramp100 ramp100_wake) and every
-# node at its operating point but for in after ramp100, off by in_shift.
-proc startup_lines {currents {in_shift 0} {skip ""}} {
+# current from currents and every node at its operating point but for in
+# after the last run, off by in_shift.
+proc startup_lines {currents {in_shift 0} {skip ""} {runs {ramp1 ramp1_wake}}} {
     set nodes {in 0.588 nd 1.4529 pg 0.8897 vg1 1.4289}
     set lines [list "idd_op_ua = 7.000000e+01"]
     foreach {node value} $nodes {
         lappend lines [format "%s_op_v = %.6e" $node $value]
     }
-    foreach run {ramp1 ramp1_wake ramp100 ramp100_wake} current $currents {
+    foreach run $runs current $currents {
         lappend lines [format "idd_%s_ua = %.6e" $run $current]
         foreach {node value} $nodes {
-            if {$node eq "in" && $run eq "ramp100"} {
+            if {$node eq "in" && $run eq [lindex $runs end]} {
                 set value [expr {$value + $in_shift}]
             }
             lappend lines [format "%s_%s_v           =  %.6e" $node $run $value]
@@ -418,51 +418,57 @@ proc startup_lines {currents {in_shift 0} {skip ""}} {
     return [lsearch -all -inline -not -glob $lines "$skip *"]
 }
 
-proc startup_error {lines} {
-    set figures [preamp::benches::post startup [folder startup $lines]]
+proc startup_error {lines {bench startup}} {
+    set figures [preamp::benches::post $bench [folder $bench $lines]]
     return [format %.4f [dict get $figures startup_idd_error_pct]]
 }
 
 # 70 uA less 1.407 uA is 2.01 % off, and 1.393 uA is 1.99 %.
 test post-5.13 {a supply current just past 2 % off reads past the startup row} -body {
-    list [startup_error [startup_lines {70 70 68.593 70}]] \
-        [startup_error [startup_lines {70 71.393 70 70}]]
+    list [startup_error [startup_lines {70 68.593}]] [startup_error [startup_lines {71.393 70}]]
 } -result {2.0100 1.9900}
 
 test post-5.14 {the worst run is taken whichever comes first} -body {
-    list [startup_error [startup_lines {72.1 70 70 69.3}]] \
-        [startup_error [startup_lines {69.3 70 70 72.1}]]
+    list [startup_error [startup_lines {72.1 69.3}]] [startup_error [startup_lines {69.3 72.1}]]
 } -result {3.0000 3.0000}
 
 test post-5.15 {a block that never started reads 100 % off} -body {
-    startup_error [startup_lines {0 70 70 70}]
+    startup_error [startup_lines {0 70}]
 } -result 100.0000
 
 test post-5.16 {the largest node shift is reported in mV, either sign} -body {
-    set up [preamp::benches::post startup [folder startup [startup_lines {70 70 70 70} 0.0123]]]
-    set down [preamp::benches::post startup [folder startup [startup_lines {70 70 70 70} -0.0123]]]
+    set up [preamp::benches::post startup [folder startup [startup_lines {70 70} 0.0123]]]
+    set down [preamp::benches::post startup [folder startup [startup_lines {70 70} -0.0123]]]
     list [format %.2f [dict get $up startup_node_shift_mv]] [format %.2f [dict get $down startup_node_shift_mv]]
 } -result {12.30 12.30}
 
 test post-5.17 {a startup log short of one run's current fails} -body {
-    preamp::benches::post startup [folder startup [startup_lines {70 70 70 70} 0 idd_ramp100_wake_ua]]
-} -returnCodes error -result "figure idd_ramp100_wake_ua is missing"
+    preamp::benches::post startup [folder startup [startup_lines {70 70} 0 idd_ramp1_wake_ua]]
+} -returnCodes error -result "figure idd_ramp1_wake_ua is missing"
 
 test post-5.18 {a startup log short of a node fails} -body {
-    preamp::benches::post startup [folder startup [startup_lines {70 70 70 70} 0 pg_ramp1_v]]
+    preamp::benches::post startup [folder startup [startup_lines {70 70} 0 pg_ramp1_v]]
 } -returnCodes error -result "figure pg_ramp1_v is missing"
 
 test post-5.19 {a garbled supply current fails} -body {
-    set lines [startup_lines {70 70 70 70}]
+    set lines [startup_lines {70 70}]
     lset lines [lsearch -glob $lines idd_ramp1_ua*] "idd_ramp1_ua = 7.0e+01x"
     preamp::benches::post startup [folder startup $lines]
 } -returnCodes error -result "figure idd_ramp1_ua has no readable value: 'idd_ramp1_ua = 7.0e+01x'"
 
 test post-5.20 {an operating point without current fails} -body {
-    set lines [startup_lines {70 70 70 70}]
+    set lines [startup_lines {70 70}]
     lset lines 0 "idd_op_ua = 0.000000e+00"
     preamp::benches::post startup [folder startup $lines]
 } -returnCodes error -result "the operating point draws 0 uA; a started block draws current"
+
+test post-5.20.1 {the 100 us bench reads its own two runs} -body {
+    startup_error [startup_lines {70 68.593} 0 "" {ramp100 ramp100_wake}] startup_slow
+} -result 2.0100
+
+test post-5.20.2 {the 1 us bench's post on a 100 us log fails} -body {
+    preamp::benches::post startup [folder startup [startup_lines {70 70} 0 "" {ramp100 ramp100_wake}]]
+} -returnCodes error -result "figure idd_ramp1_ua is missing"
 
 test post-5.21 {the startup row's limit is 2 %} -body {
     set text [orcalu::text [file join $root signoff preamp.toml] "signoff/preamp.toml is missing"]
@@ -501,6 +507,6 @@ test post-6.3 {orcalu post on a missing run folder fails} -body {
 
 test post-6.4 {orcalu post of a bench without a post script fails} -body {
     post_command [folder cli_zin {}] zin
-} -result "failed: orcalu: bench zin has no post script"
+} -result "failed: orcalu: bench zin has no post script (benches with one: gain, linearity, transfer, startup, startup_slow)"
 
 cleanupTests

@@ -235,6 +235,19 @@ test trial-4.4 {the default specification gives benches with 10 pF} -body {
         [regexp -all -line {^cdet in 0 10p$} $text]
 } -result {1 1}
 
+# make sim runs on the views built from the changed specification, so its
+# deck holds the 30 pF detector while the committed one holds 10 pF.
+test trial-4.5 {make sim runs a bench on the views of a changed specification} -body {
+    use_spec $sized spec_detector_30pf.tcl
+    set spec [file join $sized blocks preamp spec.tcl]
+    file mtime $spec [expr {[file mtime [file join $sized build preamp sizes.tcl]] + 1}]
+    lassign [run $sized make --no-print-directory sim BENCH=gain CORNER=tt] status output
+    default_spec $sized
+    set deck [slurp [file join $sized build signoff preamp.sim.gain spec gain tt run.sp]]
+    list $status [regexp -all -line {^cdet in 0 30p$} $deck] \
+        [regexp {gain tt: .*gain_code16=} $output] [string match "*Not a sign-off. Schematic*" $output]
+} -result {0 1 1 1}
+
 # -----------------------------------------------------------------------------
 # Corner header for plain ngspice runs
 # -----------------------------------------------------------------------------
@@ -331,7 +344,7 @@ test trial-6.7.1 {an unknown bench is refused before SIGNOFF_DIR, with the post 
 
 test trial-6.7.2 {a bench without a post script is refused before SIGNOFF_DIR} -body {
     streams $root env -u SIGNOFF_DIR tclsh bin/orcalu post preamp zin
-} -result {1 {} {orcalu: bench zin has no post script}}
+} -result {1 {} {orcalu: bench zin has no post script (benches with one: gain, linearity, transfer, startup, startup_slow)}}
 
 test trial-6.8 {the gain post script on a zin run names the run.log and the likely cause} -body {
     set folder [file join $runs zin_run]

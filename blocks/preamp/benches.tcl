@@ -3,10 +3,13 @@
 # =============================================================================
 
 namespace eval preamp::benches {
-    variable names {zin gain supply linearity transfer startup}
+    variable names {zin gain supply linearity transfer startup startup_slow}
 
     # benches with a post script, each in its own NAME_post
-    variable posts {gain linearity transfer startup}
+    variable posts {gain linearity transfer startup startup_slow}
+
+    # benches written from another bench's template
+    variable templates {startup_slow startup}
 
     # linearity: 10 ns pulses with 1 ns edges, one every spacing_ns.  The
     # output must be back within settle of a pulse's ideal current before
@@ -32,8 +35,10 @@ namespace eval preamp::benches {
     variable to_hz       1e9
 
     # startup: supply ramps, the wake after each ramp with pd held high,
-    # and the time after the ramp at which the block is read
-    variable ramps_us   {1 100}
+    # and the time after the ramp at which the block is read.  The 100 us
+    # ramps take over 30 s a corner on the extracted netlist, so they form
+    # their own bench, which `make startup-slow` runs outside sign-off.
+    variable ramps_us   {startup 1 startup_slow 100}
     variable wake_us    1
     variable settle_us  20
     variable nodes      {in in nd xdut.nd pg xdut.pg vg1 xdut.vg1}
@@ -282,21 +287,30 @@ proc preamp::benches::transfer_post {folder} {
 # Start-up
 # -----------------------------------------------------------------------------
 
-proc preamp::benches::startup_runs {} {
+proc preamp::benches::template {bench} {
+    variable templates
+    if {[dict exists $templates $bench]} {
+        return [dict get $templates $bench]
+    }
+    return $bench
+}
+
+proc preamp::benches::startup_runs {bench} {
     variable ramps_us
     set runs {}
-    foreach ramp $ramps_us {
+    foreach ramp [dict get $ramps_us $bench] {
         lappend runs ramp$ramp [list ramp $ramp wake 0] ramp${ramp}_wake [list ramp $ramp wake 1]
     }
     return $runs
 }
 
-proc preamp::benches::startup_fields {} {
+proc preamp::benches::startup_fields {bench} {
     variable wake_us
     variable settle_us
     variable nodes
+    variable ramps_us
     set lines {}
-    dict for {name run} [startup_runs] {
+    dict for {name run} [startup_runs $bench] {
         set ramp [dict get $run ramp]
         set pd "0 0"
         set comment "pd low"
@@ -317,18 +331,19 @@ proc preamp::benches::startup_fields {} {
         }
         lappend lines "print idd_${name}_ua"
     }
-    return [dict create RUNS [join $lines \n]]
+    return [dict create BENCH $bench RAMPS [join [dict get $ramps_us $bench] " and "] \
+        RUNS [join $lines \n]]
 }
 
 # The supply current 20 us after each ramp against the operating point's,
 # and the largest distance of a probed node from its operating point.
-proc preamp::benches::startup_post {folder} {
+proc preamp::benches::startup_post {folder {bench startup}} {
     variable nodes
     set names [list idd_op_ua]
     foreach {node probe} $nodes {
         lappend names ${node}_op_v
     }
-    set runs [dict keys [startup_runs]]
+    set runs [dict keys [startup_runs $bench]]
     foreach name $runs {
         lappend names idd_${name}_ua
         foreach {node probe} $nodes {
@@ -359,6 +374,10 @@ proc preamp::benches::startup_post {folder} {
     return $result
 }
 
+proc preamp::benches::startup_slow_post {folder} {
+    return [startup_post $folder startup_slow]
+}
+
 # -----------------------------------------------------------------------------
 # Fields and post scripts
 # -----------------------------------------------------------------------------
@@ -375,7 +394,9 @@ proc preamp::benches::fields {name spec {sizes {}}} {
         supply    { return $detector }
         linearity { return [dict merge [linearity_fields $sizes] $detector] }
         transfer  { return [dict merge [transfer_fields] $detector] }
-        startup   { return [dict merge [startup_fields] $detector] }
+        startup - startup_slow {
+            return [dict merge [startup_fields $name] $detector]
+        }
         default   { return {} }
     }
 }

@@ -1,4 +1,4 @@
-* startup: supply ramped from 0 V at code 63, awake and woken after the ramp, @@DETECTOR_PF@@ pF detector
+* @@BENCH@@: supply ramped from 0 V in @@RAMPS@@ us at code 63, awake and woken after the ramp, @@DETECTOR_PF@@ pF detector
 
 vdd  vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vpd  pd  0 dc 0 pwl(0 0 1u 0)
