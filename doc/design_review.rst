@@ -211,17 +211,58 @@ and drawn.
        11.74 dB with standing current, see DR13); release1:prediction_test
        is pending.
    * - F8
-     - The linearity bench takes 63 to 70 s a corner on the extracted
-       netlist, against the plan's 20 s a bench and corner. The extracted
-       netlist holds one transistor a finger (813, against 181 instances in
-       the schematic), which makes each run about nine times slower, and the
-       bench makes four 8 us transients.
+     - The linearity bench takes 63 to 70 s a corner on the netlist
+       extracted with capacitance only, against the plan's 20 s a bench and
+       corner. The extracted netlist holds one transistor a finger (813,
+       against 181 instances in the schematic), which makes each run about
+       nine times slower, and the bench makes four 8 us transients. With
+       wire resistance (F9) it takes 195 to 233 s a corner even with KLU.
      - degrades the CI budget
-     - None. The whole of .ci/run took under 4 minutes on 8 cores. The
-       pulses stay 1 us apart because in a schematic run at ss_hot the
-       output was still 0.7 uA off its rest 0.5 us after 4800 fC at code 63.
-     - No test. The times come from the decks of a CI run, run again two
-       at a time.
+     - None. The whole sign-off run with wire resistance took 9 minutes on
+       8 cores and 44 minutes of CPU. The pulses stay 1 us apart because in
+       a schematic run at ss_hot the output was still 0.7 uA off its rest
+       0.5 us after 4800 fC at code 63.
+     - No test. The times come from the decks of a sign-off run, run again
+       two at a time.
+   * - F9
+     - Wire resistance, extracted since commit 5d077b2 because the input net
+       and the gate lines run hundreds of microns, raises Zin at 1 MHz by
+       34 to 45 Ohm (152.5 Ohm at ss_cold against 107.2 Ohm with c) and the
+       worst gain-code DNL from 0.014 to 0.199 LSB at ff_cold, where the
+       step from code 31 to 32 is 1.20 LSB. The cause of the DNL was not
+       traced further than the layout, whose channel-routed array runs long
+       straps to the groups.
+     - degrades margin
+     - None in this layout. Zin keeps 47 Ohm of margin, which the series
+       input resistor of about 45 Ohm planned for the peaking would use up,
+       so the compact floorplan and common-centroid array must shorten the
+       input net and the source straps.
+     - zin and gain benches after extraction with parasitics "rc"; the own
+       row dnl_met (0.5 LSB).
+   * - F10
+     - The extracted netlist with wire resistance has about 7900 resistors
+       and over ten thousand nodes. The gain bench kept every node of its 67
+       analyses and grew to 7.2 GB a run, so five corners at once were
+       killed for memory, and ngspice's default solver made the linearity
+       bench take over 12 minutes of CPU a corner.
+     - breaks the flow
+     - Every bench saves only the vectors it reads (0.7 GB a run), and
+       sign-off runs with the KLU solver, which gave the same charges within
+       0.0002 % at a third of the time. The header of lib/orcalu/kit.tcl
+       sets KLU as well, so hand runs agree with signoff sim.
+     - Runs of every bench at ss_hot on the schematic with and without the
+       save lists printed the same figures; tests/kit.test holds the header's
+       solver equal to the [spice] options of signoff/preamp.toml.
+   * - F11
+     - The startup bench read the supply current 20 us after a ramp up to
+       8 % off its settled value with ngspice's trapezoidal rule, which
+       rings in the capacitor currents once the steps grow to 100 ns, while
+       every node sat at its operating point.
+     - degrades the check
+     - The startup decks use Gear integration, which read the operating
+       point's current to seven digits in the same run.
+     - tests/benches.test (the committed schematic within 2 %, a copy
+       without start-up device about 100 % off after every ramp).
 
 3 Second review of the plan
 ===========================
@@ -332,8 +373,9 @@ are not part of the project.
 A draw of 24 single-device faults on the schematic (seed 20261222: a
 1 Ohm short from drain to source or from gate to drain, or one device at
 half width) was judged against the rows of the five corners, and three
-faults were reported as surviving. The draw was not repeated here. Each
-survivor is listed below with what was run on it.
+faults were reported as surviving. A second draw (seed 20261223) reported
+two more. Neither draw was repeated here. Each survivor is listed below
+with what was run on it.
 
 .. list-table::
    :header-rows: 1
@@ -373,3 +415,72 @@ survivor is listed below with what was run on it.
        0.0002 to 0.298 uA without the short.
      - The idd_pd row (1 uA) at every corner, so the row left the pending
        list.
+   * - D4
+     - xsup1 shorted from gate to drain: no bench started the bias core from
+       a supply ramp.
+     - test gap
+     - None needed in the circuit. The startup benches now ramp the supply
+       in 1 us and 100 us, with pd low and with a wake after the ramp. In
+       schematic runs at the five corners the block with the short starts
+       from every ramp, because xsup2 alone still pulls su up, and its
+       supply moves 0.26 to 0.53 % at the operating point and after the
+       ramps alike, so startup_idd_error reads 0.000 %. No [[fault]] entry
+       is kept, since no row catches it. Not run on the extracted layout.
+     - draw:startup_short is pending.
+   * - D5
+     - xswp4 at half width: its parallel nfet carries the switch, and no
+       figure moves more than 0.04 %.
+     - test gap
+     - None yet.
+     - draw:switch_half is pending.
+
+6 Third review of the landed project
+====================================
+
+The third review ran .ci/run on a fresh clone, compared the INL and peaking
+figures with a second computation from the run's own data, and ran the
+committed schematic further. Its findings are listed below with what
+became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - case
+     - finding
+     - state
+   * - T1
+     - At the crossing of ss transistors at -40 C with low res and cap the
+       supply reaches 103.8 uA at 1.71 V and 106.3 uA at 1.89 V (schematic
+       of commit fe5890a), against 90.4 uA at the five corners' worst.
+     - Open. crossing:idd_active_ss_cold_rlow stands in signoff/pending
+       until a circuit change of the input stage holds the supply there.
+   * - T2
+     - No bench starts the bias core from a supply ramp, so a start-up
+       fault survives (D4).
+     - Fixed as a bench. The startup bench (1 us ramps, own row
+       startup_idd_error of 2 %) runs in sign-off, and ``make startup-slow``
+       runs the 100 us ramps, which take over 30 s a corner after
+       extraction. Sign-off (1 us) and ``make startup-slow`` (100 us), both
+       of commit 5d077b2: at most 0.0001 % at the five corners, every probed
+       node within 0.001 mV of its operating point.
+   * - T3
+     - Wire resistance was not extracted.
+     - Fixed. parasitics "rc" in signoff/preamp.toml; the figures it moves
+       are F9 above.
+   * - T4
+     - A new user from a fresh clone met a silent wrong Zin without
+       ``ngbehavior=hsa``, no way to simulate a changed specification
+       without rewriting tracked files, and several terse messages.
+     - Fixed. The README states the 64.0 against 69.3 Ohm case and
+       documents ``make sim``, the make targets and ORCALU_WORKERS, and
+       the tool names the key and word of a broken specification, lists
+       corners and benches, and checks the kit before any step.
+       tests/trial.test and tests/spec.test hold each message.
+   * - T5
+     - ``orcalu header`` read other kit files than signoff's decks.
+     - Fixed. The header reads the kit's section for the corner's
+       transistors with its res and cap files, and KLU, as signoff does.
+       The gain bench run by hand and by ``signoff sim --schematic`` gave
+       all 64 gains equal to the printed precision at the five corners
+       (tests/kit.test repeats tt and ss_cold).

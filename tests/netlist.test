@@ -204,7 +204,7 @@ test netlist-1.5 {the committed benches equal their filled templates} -body {
     foreach bench $preamp::benches::names {
         set built [orcalu::sizes::read $sizes]
         set text [orcalu::netlist::bench \
-            [file join $root blocks preamp benches $bench.sp] \
+            [file join $root blocks preamp benches [preamp::benches::template $bench].sp] \
             [preamp::benches::fields $bench [dict get $built spec] [dict get $built sizes]]]
         set lines [split [slurp [file join $root views preamp benches $bench.spice]] \n]
         # title, then the two lines of the banner
