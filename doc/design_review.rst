@@ -390,13 +390,16 @@ with what was run on it.
      - xmg2_2 at half width: the code-63 gain moves 0.8 % and the step at
        code 4 half an LSB, inside every binding row.
      - test gap
-     - None yet. Schematic runs of the gain bench with two of the unit's
-       four fingers, made for this table, read a DNL of 0.50 to 0.52 LSB at
-       the five corners, just past the 0.5 LSB of the stretch row dnl and of
-       the own row dnl_met, against 0.071 to 0.199 LSB for the block
-       (sign-off, 0.005 to 0.014 LSB with c). The fault has not been run on
-       the extracted layout.
-     - draw:bit2_unit_half is pending.
+     - Planted as the fault half_bit2_unit. Schematic runs of the gain
+       bench with two of the unit's four fingers read a DNL of 0.50 to
+       0.52 LSB at the five corners, just past the 0.5 LSB of dnl_met. On
+       the layout extracted with wire resistance the patched copy reads
+       0.568 to 0.706 LSB (``signoff sim`` of the gain bench, commit
+       e129b38 with the patch), at the step from code 31 to 32, because the
+       block itself already reads 0.071 to 0.199 LSB there (F9). A layout
+       that removes the block's own step will leave the fault near the
+       limit again.
+     - signoff's faults check (spec:dnl_met); tests/fault.test.
    * - D2
      - xrc_r1, xrc_r3 or xrc_r4 shorted: Zin rises to 121 Ohm at ss_hot,
        inside the 200 Ohm row.

@@ -64,12 +64,13 @@ proc patched {name} {
 
 set halved [patched halved_bit16]
 set unregulated [patched no_regulator]
+set half_unit [patched half_bit2_unit]
 
 proc instances {text pattern} {
     return [lsort [regexp -all -inline -line -- "^x$pattern\\M" $text]]
 }
 
-foreach name {halved_bit16 no_regulator} {
+foreach name {halved_bit16 no_regulator half_bit2_unit} {
     test fault-3.$name.1 "the $name patch says it is a deliberate test bug" -body {
         set channel [open [file join $root tests faults $name.patch]]
         set head [gets $channel]
@@ -89,6 +90,11 @@ test fault-3.1 {halved_bit16 leaves 8 units and 8 switch fingers in bit 4} -body
     list [llength [instances $text {mg4_\d+}]] [llength [instances $text {mg5_\d+}]] \
         [regexp -inline -line {^xswn4 .*nf=\d+} $text]
 } -result {8 32 {{xswn4 pg en4 gl4 vss sky130_fd_pr__nfet_01v8 w=16.000 l=0.15 nf=8}}}
+
+test fault-3.1.1 {half_bit2_unit leaves xmg2_2 alone with two of its four fingers} -body {
+    lassign $half_unit folder text
+    lmap line [instances $text {mg2_\d+ .*}] {regexp -inline {\S+$} $line}
+} -result {nf=4 nf=4 nf=2 nf=4}
 
 test fault-3.2 {no_regulator leaves out M2, Rc, MPD and MP2 and puts M1's gate on y} -body {
     lassign $unregulated folder text

@@ -75,10 +75,10 @@ test pending-1.1 {the stretch row that is not measured yet stands on the pending
     dict exists [rows $pending] stretch:gain_spread
 } -result 1
 
-test pending-1.2 {the two survivors of the fault draw stand on the pending list} -body {
+test pending-1.2 {of the draw of seed 20261222 only the survivor no row catches stands on the list} -body {
     set rows [rows $pending]
     lmap key {draw:bit2_unit_half draw:rc_segment_short} {dict exists $rows $key}
-} -result {1 1}
+} -result {0 1}
 
 test pending-1.3 {the crossing row and the draws of seed 20261223 stand on the pending list} -body {
     set rows [rows $pending]
