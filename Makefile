@@ -49,7 +49,7 @@ sim: $(VIEWS)
 	signoff sim signoff/$(BLOCK).toml $(BENCH) --corner $(CORNER) --schematic -D views=$(BUILD)/views
 
 # the startup bench with 100 us supply ramps, on the extracted layout at
-# the five corners; each such ramp takes over 30 s a corner, so sign-off
+# the five corners; the two ramps take over 60 s a corner, so sign-off
 # runs the 1 us ramps only
 startup-slow: $(GDS)
 	signoff sim signoff/$(BLOCK).toml startup -D startup=startup_slow

@@ -216,14 +216,15 @@ and drawn.
        corner. The extracted netlist holds one transistor a finger (813,
        against 181 instances in the schematic), which makes each run about
        nine times slower, and the bench makes four 8 us transients. With
-       wire resistance (F9) it takes 195 to 233 s a corner even with KLU.
+       wire resistance (F9) it takes 182 to 233 s a corner even with KLU.
      - degrades the CI budget
      - None. The whole sign-off run with wire resistance took 9 minutes on
        8 cores and 44 minutes of CPU. The pulses stay 1 us apart because in
        a schematic run at ss_hot the output was still 0.7 uA off its rest
        0.5 us after 4800 fC at code 63.
-     - No test. The times come from the decks of a sign-off run, run again
-       two at a time.
+     - No test. The times come from the decks of the sign-off run of commit
+       5d077b2, run again two at a time while a third run shared the
+       machine.
    * - F9
      - Wire resistance, extracted since commit 5d077b2 because the input net
        and the gate lines run hundreds of microns, raises Zin at 1 MHz by
@@ -462,9 +463,9 @@ became of each.
      - No bench starts the bias core from a supply ramp, so a start-up
        fault survives (D4).
      - Fixed as a bench. The startup bench (1 us ramps, own row
-       startup_idd_error of 2 %) runs in sign-off, and ``make startup-slow``
-       runs the 100 us ramps, which take over 30 s a corner after
-       extraction. Sign-off (1 us) and ``make startup-slow`` (100 us), both
+       startup_idd_error of 2 %) runs in sign-off in 21 to 23 s a corner
+       after extraction, and ``make startup-slow`` runs the 100 us ramps,
+       which take 29 to 36 s each, 66 to 69 s a corner together. Sign-off (1 us) and ``make startup-slow`` (100 us), both
        of commit 5d077b2: at most 0.0001 % at the five corners, every probed
        node within 0.001 mV of its operating point.
    * - T3

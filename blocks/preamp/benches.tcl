@@ -36,7 +36,7 @@ namespace eval preamp::benches {
 
     # startup: supply ramps, the wake after each ramp with pd held high,
     # and the time after the ramp at which the block is read.  The 100 us
-    # ramps take over 30 s a corner on the extracted netlist, so they form
+    # ramps take over 60 s a corner on the extracted netlist, so they form
     # their own bench, which `make startup-slow` runs outside sign-off.
     variable ramps_us   {startup 1 startup_slow 100}
     variable wake_us    1

@@ -47,6 +47,7 @@ The make targets are listed below.
 | `make layout` | build/preamp/preamp.gds |
 | `make commit-views` | copies the built views over the committed ones under views/preamp |
 | `make sim BENCH=zin CORNER=tt` | one bench at one corner on the views built from the current specification (section 2.2) |
+| `make startup-slow` | the startup bench with 100 us supply ramps on the extracted layout at the five corners, which sign-off leaves out for its run time |
 | `make signoff` | `make`, then `signoff run signoff/preamp.toml` |
 | `make test` | every test, with the listed misses of tests/misses printed |
 | `make clean` | removes build/ |
