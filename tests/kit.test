@@ -10,6 +10,7 @@ package require orcalu
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set limits [file join $root signoff preamp.limits.toml]
 set runs   [file join $root build tests kit]
+source [file join $root tests project.tcl]
 
 proc slurp {path} {
     set channel [open $path]
@@ -357,38 +358,11 @@ test kit-3.8 {a kit short of one model file fails and names it} -body {
 # `signoff sim --schematic`.  Every gain must agree to the coarser of the
 # two printed precisions.
 proc hand_gain {corner} {
-    global root runs
-    set folder [file join $runs hand_$corner]
-    file delete -force $folder
-    file mkdir $folder
-    set header [exec [info nameofexecutable] [file join $root bin orcalu] header $corner]
-    set init {}
-    foreach line [split $header \n] {
-        if {[regexp {^\*   (set .*)$} $line -> setting]} {
-            lappend init $setting
-        }
+    lassign [hand_run [file join $::runs hand_$corner] $corner gain] status output
+    if {$status} {
+        error "the hand run of the gain bench at $corner exited with $status"
     }
-    if {![llength $init]} {
-        error "orcalu header $corner gives no .spiceinit lines"
-    }
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel [join $init \n]
-    close $channel
-    set channel [open [file join $folder $corner.spice] w]
-    puts $channel $header
-    close $channel
-    set bench [split [slurp [file join $root views preamp benches gain.spice]] \n]
-    set channel [open [file join $folder gain.sp] w]
-    puts $channel [join [list [lindex $bench 0] ".include $corner.spice" \
-        ".include [file join $root views preamp preamp.spice]" {*}[lrange $bench 1 end]] \n]
-    close $channel
-    set here [pwd]
-    cd $folder
-    try {
-        exec ngspice -b gain.sp 2>@1
-    } finally {
-        cd $here
-    }
+    return $output
 }
 
 proc signoff_gain {corner} {

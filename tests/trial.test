@@ -265,28 +265,7 @@ test trial-5.2 {orcalu header of an unknown corner fails in one line} -body {
     -match glob
 
 test trial-5.3 {a bench run by hand as the README gives it prints its figures} -body {
-    set folder [file join $runs hand]
-    file delete -force $folder
-    file mkdir $folder
-    lassign [orcalu $root header tt] status header
-    set init {}
-    foreach line [split $header \n] {
-        if {[regexp {^\*   (set .*)$} $line -> setting]} {
-            lappend init $setting
-        }
-    }
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel [join $init \n]
-    close $channel
-    set channel [open [file join $folder tt.spice] w]
-    puts $channel $header
-    close $channel
-    set bench [split [slurp [file join $root views preamp benches zin.spice]] \n]
-    set channel [open [file join $folder zin.sp] w]
-    puts $channel [join [list [lindex $bench 0] ".include tt.spice" \
-        ".include [file join $root views preamp preamp.spice]" {*}[lrange $bench 1 end]] \n]
-    close $channel
-    lassign [run $folder ngspice -b zin.sp] status output
+    lassign [hand_run [file join $runs hand] tt zin] status output
     set zin [dict get [orcalu::sim::figures $output zin_1mhz_ohm] zin_1mhz_ohm]
     list $status [expr {$zin > 20 && $zin < 200}]
 } -result {0 1}

@@ -365,8 +365,8 @@ proc preamp::benches::startup_post {folder {bench startup}} {
                 [expr {abs([dict get $figures ${node}_${name}_v] - [dict get $figures ${node}_op_v])}]
         }
     }
-    lassign [orcalu::post::greatest $errors] run worst
-    lassign [orcalu::post::greatest $shifts] where shift
+    set worst [lindex [orcalu::post::greatest $errors] 1]
+    set shift [lindex [orcalu::post::greatest $shifts] 1]
     set result [list startup_idd_error_pct $worst startup_node_shift_mv [expr {1e3 * $shift}]]
     foreach name $runs {
         lappend result startup_idd_error_${name}_pct [dict get $errors $name]
