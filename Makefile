@@ -13,15 +13,34 @@ GDS     := $(BUILD)/$(BLOCK).gds
 LIB     := $(wildcard lib/orcalu/*.tcl)
 BENCHES := $(wildcard blocks/$(BLOCK)/benches/*.sp)
 
-.PHONY: all kit size views layout commit-views sim startup-slow test signoff clean
+# the tables are rebuilt when the grid, the sweep or the kit's models change
+KIT_MODELS := $(wildcard $(addprefix $(PDK_ROOT)/sky130A/libs.tech/combined/, \
+                continuous/*.spice corners/*.spice corners/*/*.spice rescap/*.spice))
+TABLE_SRC  := lib/orcalu/grid.tcl lib/orcalu/tables.tcl lib/orcalu/kit.tcl \
+              lib/orcalu/pool.tcl signoff/$(BLOCK).limits.toml bin/orcalu
+TABLES     := $(shell $(ORCALU) table-files)
+ifeq ($(TABLES),)
+$(error `orcalu table-files` lists no tables)
+endif
 
-all: kit $(VIEWS) $(GDS)
+.PHONY: all kit tables bench-tables size views layout commit-views sim startup-slow test signoff clean
+
+all: kit tables $(VIEWS) $(GDS)
 	@echo
 	@cat $(BUILD)/margins.txt
 
 # checked before sizing, and order-only so it never dates the sizes
 kit:
 	$(ORCALU) kit
+
+tables: $(TABLES)
+
+$(TABLES) &: $(TABLE_SRC) $(KIT_MODELS) | kit
+	$(ORCALU) tables
+
+# a benchmark, not a test: the table step against one run a length
+bench-tables: | kit
+	$(ORCALU) bench-tables
 
 size: $(SIZES)
 views: $(VIEWS)
@@ -54,7 +73,7 @@ sim: $(VIEWS)
 startup-slow: $(GDS)
 	signoff sim signoff/$(BLOCK).toml startup -D startup=startup_slow
 
-test:
+test: tables
 	tclsh tests/all.tcl
 
 signoff: all

@@ -19,49 +19,8 @@ proc slurp {path} {
     return $text
 }
 
-# The corners are read here rather than with orcalu::spec, so a fault of the
-# limits reader cannot hide the results of the kit.
-proc limits_corners {path} {
-    set corners {}
-    set table ""
-    foreach line [split [slurp $path] \n] {
-        if {[regexp {^\s*\[\[(\w+)\]\]} $line -> table]} {
-            if {$table eq "corner"} {
-                lappend corners {}
-            }
-            continue
-        }
-        if {$table eq "corner" && [regexp {^\s*(\w+)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
-            lset corners end [dict replace [lindex $corners end] $key $value]
-        }
-    }
-    return $corners
-}
-
 proc within {tolerance value reference} {
     return [expr {abs($value - $reference) <= $tolerance * abs($reference)}]
-}
-
-# -----------------------------------------------------------------------------
-# Kit values
-# -----------------------------------------------------------------------------
-
-# The parameter files give the sheet resistance as {base+corner_factor*step},
-# and every header sets corner_factor to 1.
-proc kit_sheet {spelling} {
-    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous \
-        parameters_res_$spelling.spice]
-    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
-    if {![regexp "sw_sky130_fd_pr__res_high_po_rs\\s*=\\s*\\{($number)\\+corner_factor\\*($number)\\}" \
-            [slurp $path] -> base step]} {
-        error "[file tail $path] has no readable sw_sky130_fd_pr__res_high_po_rs"
-    }
-    return [expr {$base + $step}]
-}
-
-proc res_spelling {corner} {
-    set value [expr {[dict exists $corner res] ? [dict get $corner res] : "typical"}]
-    return [dict get {typical nom nom nom high high low low} $value]
 }
 
 # -----------------------------------------------------------------------------

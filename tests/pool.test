@@ -182,9 +182,9 @@ test pool-2.9 {a child waiting on its input gets end of file} -body {
     }
 } -result {input 0.0}
 
-test pool-2.10 {a job of four parts fails} -body {
-    orcalu::pool::run [list [list [folder odd] "* odd\n.end\n" done extra]]
-} -returnCodes error -match glob -result "a job is a run folder, a deck and the figures*"
+test pool-2.10 {a job of five parts fails} -body {
+    orcalu::pool::run [list [list [folder odd] "* odd\n.end\n" done {echo done = 1} extra]]
+} -returnCodes error -match glob -result "a job is a run folder, a deck, the figures*"
 
 test pool-2.11 {two jobs in one folder fail before any run} -body {
     orcalu::pool::run [list [list [folder twice] "* a\n.end\n" done] \
@@ -194,9 +194,30 @@ test pool-2.11 {two jobs in one folder fail before any run} -body {
 test pool-2.12 {a job without figure names fails before any run} -body {
     file delete -force [folder unnamed]
     list [catch {orcalu::pool::run [list [list [folder unnamed] [divider unnamed 1k 1k] {}]]} message] \
-        [string match "a job is a run folder, a deck and the figures*" $message] \
+        [string match "a job is a run folder, a deck, the figures*" $message] \
         [file exists [folder unnamed]]
 } -result {1 1 0}
+
+# -----------------------------------------------------------------------------
+# Follow-up commands
+# -----------------------------------------------------------------------------
+
+test pool-2.13 {a follow-up command runs in the folder after ngspice and adds figures} -body {
+    set results [orcalu::pool::run [list [list [folder then] [divider then 1k 1k] {vmid lines} \
+        {sh -c {echo "lines = $(wc -l < deck.sp)"}}]]]
+    list [format %.4f [dict get $results [folder then] vmid]] \
+        [expr {int([dict get $results [folder then] lines])}]
+} -result {0.9000 10}
+
+test pool-2.14 {a failing follow-up command fails the job} -body {
+    orcalu::pool::run [list [list [folder then_fails] [divider then_fails 1k 1k] vmid {sh -c {exit 3}}]]
+} -returnCodes error -match glob -result "*[folder then_fails]: exit status 3*"
+
+test pool-2.15 {no follow-up command runs after a failed ngspice} -body {
+    catch {orcalu::pool::run [list [list [folder then_skipped] "* bad\nfoo bar baz\n.end\n" vmid \
+        {sh -c {touch ran}}]]} message
+    list [file exists [file join [folder then_skipped] ran]] [string match "*Error*" $message]
+} -result {0 1}
 
 # -----------------------------------------------------------------------------
 # Workers

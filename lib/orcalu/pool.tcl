@@ -57,12 +57,18 @@ proc orcalu::pool::put {path text} {
 
 # The child is started from inside its run folder, because ngspice reads
 # .spiceinit from the folder it starts in.  Its stdin is closed at once.
+# A job's follow-up command runs in the same child once ngspice has exited
+# cleanly, so its work is spread over the workers too.
 proc orcalu::pool::start {batch folder} {
     upvar #0 [namespace current]::batch$batch state
+    set command [list ngspice -b deck.sp]
+    if {[llength $state(then,$folder)]} {
+        set command [list sh -c {ngspice -b deck.sp && exec "$@"} sh {*}$state(then,$folder)]
+    }
     set home [pwd]
     try {
         cd $folder
-        set channel [open |[list ngspice -b deck.sp 2>@1] r+]
+        set channel [open |[concat $command [list 2>@1]] r+]
     } on error message {
         finish $batch $folder "" "cannot start ngspice: $message"
         return
@@ -133,24 +139,27 @@ proc orcalu::pool::failure {output status} {
     return ""
 }
 
-# A job is a run folder, a deck and the names of the figures it must
-# print.  The result holds each folder's figures.
+# A job is a run folder, a deck, the names of the figures it must print
+# and an optional follow-up command.  The result holds each folder's
+# figures.
 proc orcalu::pool::run {jobs} {
     variable batches
     set limit [limit]
 
     set folders {}
+    set thens [dict create]
     foreach job $jobs {
-        lassign $job folder deck names
-        if {[llength $job] != 3 || $folder eq "" || ![llength $names]} {
-            error "a job is a run folder, a deck and the figures it prints,\
-                got '[string range $job 0 60]'"
+        lassign $job folder deck names then
+        if {[llength $job] ni {3 4} || $folder eq "" || ![llength $names]} {
+            error "a job is a run folder, a deck, the figures it prints and an optional\
+                follow-up command, got '[string range $job 0 60]'"
         }
         if {[file normalize $folder] in [lmap name $folders {file normalize $name}]} {
             error "run folder $folder is given to two jobs"
         }
         lappend folders $folder
         set expected($folder) $names
+        dict set thens $folder $then
     }
     foreach job $jobs {
         prepare {*}[lrange $job 0 1]
@@ -159,6 +168,9 @@ proc orcalu::pool::run {jobs} {
     set batch [incr batches]
     upvar #0 [namespace current]::batch$batch state
     array set state {running 0 done 0}
+    dict for {folder then} $thens {
+        set state(then,$folder) $then
+    }
     try {
         set queue $folders
         while {$state(done) < [llength $folders]} {
