@@ -198,6 +198,13 @@ test pool-2.12 {a job without figure names fails before any run} -body {
         [file exists [folder unnamed]]
 } -result {1 1 0}
 
+test pool-2.16 {a save that ngspice refuses for too many names fails the job} -body {
+    set names [lrepeat 1200 v(mid)]
+    orcalu::pool::run [list [list [folder refused] [join [list "* refused save" "vin in 0 1.8" \
+        "rtop in mid 1k" "rbot mid 0 1k" .control "save [join $names { }]" op \
+        "let vmid = v(mid)" "print vmid" .endc .end] \n]\n vmid]]
+} -returnCodes error -match glob -result "*[folder refused]: save: too many args*"
+
 # -----------------------------------------------------------------------------
 # Follow-up commands
 # -----------------------------------------------------------------------------

@@ -183,6 +183,17 @@ test tables-2.7 {rows out of gate order fail} -body {
     orcalu::tables::read_sweep $path $instances $grid
 } -returnCodes error -match glob -result "[file join $runs swapped.txt]:2: gate 6.0000e-01 V and drain*where the grid has 0 V and 0.1 V"
 
+test tables-2.9 {a sweep that repeats one point fails and names the instance} -body {
+    lassign [sweep_file flat {
+        set header [lindex $lines 0]
+        set last [lindex $lines end]
+        list $header [lreplace [lindex $lines 1] 3 12 {*}[lrange $last 3 12]] \
+            [lreplace [lindex $lines 2] 3 12 {*}[lrange $last 3 12]] [lindex $lines 3] $last
+    }] path instances grid
+    orcalu::tables::read_sweep $path $instances $grid
+} -returnCodes error -result "[file join $runs flat.txt]: the drain current of l0v0 does not rise along\
+    the gate sweep at drain 0.1 V (1.0130e+02 to 1.0130e+02 A)"
+
 test tables-2.8 {a sweep of other vectors fails} -body {
     lassign [sweep_file renamed {lreplace $lines 0 0 [string map {gm_l0v1 gmx_l0v1} [lindex $lines 0]]}] \
         path instances grid
@@ -302,6 +313,20 @@ test tables-3.11 {the reference arrangement gives the same tables} -body {
     }
     lsort -unique $same
 } -result 1
+
+test tables-3.12 {one worker sweeps every length and body voltage in one deck a table} -body {
+    set saved $orcalu::pool::workers
+    set orcalu::pool::workers 1
+    try {
+        set folder [file join $runs one_worker]
+        set result [orcalu::tables::build folder $folder passives 0 \
+            grid {vgs {0 1.8 0.9} vds {0.05 1.85 0.9}}]
+    } finally {
+        set orcalu::pool::workers $saved
+    }
+    set deck [slurp [file join $folder runs nfet_01v8-tt-0 deck.sp]]
+    list [dict get $result runs] [regexp -all -line {^x\S+ d g 0 } $deck] [dict get $result points]
+} -result [list 10 77 [expr {10 * 77 * 3 * 3}]]
 
 # -----------------------------------------------------------------------------
 # Make

@@ -122,10 +122,11 @@ proc orcalu::pool::limit {} {
 }
 
 # ngspice goes on after many errors and still exits 0, so its output is
-# searched for them.  A failed measure prints "meas ... failed!" on its own.
+# searched for them.  A failed measure prints "meas ... failed!" on its own,
+# and a refused command "NAME: too many args".
 proc orcalu::pool::failure {output status} {
     foreach line [split $output \n] {
-        if {[regexp {Error|Fatal|error:|Simulation interrupted} $line]
+        if {[regexp {Error|Fatal|error:|Simulation interrupted|: too (many|few) args} $line]
                 || [regexp -nocase {^\s*\.?meas\s.*\sfailed!\s*$} $line]} {
             return [string trim $line]
         }

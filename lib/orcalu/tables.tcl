@@ -231,16 +231,16 @@ proc orcalu::tables::instances {device width instances} {
     variable reads
     set model sky130_fd_pr__[short $device]
     set lines {}
-    set saves {v(g) v(d)}
+    set saves {{save v(g) v(d)}}
     set lets {}
     set vectors {vgs_read vds_read}
     foreach instance $instances {
         lassign $instance name length vsb bulk
         lappend lines "x$name d g 0 $bulk $model w=$width l=$length nf=1"
+        # one save a finger, because ngspice refuses a save of too many
+        # names and then records none of them
         set path @m.x$name.m$model
-        foreach read $reads {
-            lappend saves "$path\[$read\]"
-        }
+        lappend saves "save [join [lmap read $reads {string cat $path \[ $read \]}] { }]"
         foreach {quantity formula} $formulas {
             lappend lets "let ${quantity}_$name = [string map [list @ $path] $formula]"
             lappend vectors ${quantity}_$name
@@ -270,7 +270,7 @@ proc orcalu::tables::sweep_deck {device corner lengths grid kit} {
     set deck [list "* orcalu table sweep of [short $device] at [dict get $corner name], L [join $lengths { }]"]
     lappend deck [string trimright [orcalu::kit::header $corner kit $kit] \n]
     lappend deck {*}$lines {*}$sources {*}$drives
-    lappend deck .control "save [join $saves { }]" $command
+    lappend deck .control {*}$saves $command
     lappend deck "let vgs_read = abs(v(g))" "let vds_read = abs(v(d))" {*}$lets
     lappend deck "set wr_singlescale" "set wr_vecnames" "set numdgt=4"
     lappend deck "wrdata sweep.txt [join $vectors { }]"
@@ -290,7 +290,7 @@ proc orcalu::tables::reference_deck {device corner length grid kit} {
     set deck [list "* orcalu reference sweep of [short $device] at [dict get $corner name], L $length"]
     lappend deck [string trimright [orcalu::kit::header $corner kit $kit] \n]
     lappend deck {*}$lines "vb b 0 dc 0" "vg g 0 dc 0" "vd d 0 dc 0"
-    lappend deck .control "save [join $saves { }]" "set wr_singlescale" "set wr_vecnames" "set numdgt=4"
+    lappend deck .control {*}$saves "set wr_singlescale" "set wr_vecnames" "set numdgt=4"
     set instances {}
     foreach vsb [dict get $grid vsb] index [lsearch -all [dict get $grid vsb] *] {
         lappend deck "alter vb dc = [expr {-$sign * $vsb}]" [sweep_command $device $grid]
@@ -363,10 +363,22 @@ proc orcalu::tables::read_sweep {path instances grid} {
         }
     }
 
+    # a sweep whose device values were not recorded repeats one point, so
+    # every drain current must rise from the first gate voltage to the last
     set rows [dict create]
     set column 3
+    set gates [llength $vgs]
     foreach instance $instances {
-        dict set rows [lrange $instance 1 2] $block($column)
+        set lines $block($column)
+        for {set first 0} {$first < [llength $lines]} {incr first $gates} {
+            set low [lindex [split [lindex $lines $first] \t] 4]
+            set high [lindex [split [lindex $lines [expr {$first + $gates - 1}]] \t] 4]
+            if {$gates > 1 && !($high > $low)} {
+                error "$path: the drain current of [lindex $instance 0] does not rise along the\
+                    gate sweep at drain [lindex [split [lindex $lines $first] \t] 2] V ($low to $high A)"
+            }
+        }
+        dict set rows [lrange $instance 1 2] $lines
         incr column 10
     }
     return $rows
