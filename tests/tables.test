@@ -65,12 +65,12 @@ test tables-1.7 {a device without a table fails} -body {
     orcalu::tables::grid {devices {nfet_01v8 nfet_g5v0d10v5}}
 } -returnCodes error -match glob -result {no table is swept for device 'nfet_g5v0d10v5'*}
 
-test tables-1.8 {lengths are split so that every worker gets two runs} -body {
+test tables-1.8 {lengths are split so that every worker gets three runs} -body {
     set lengths [dict get [orcalu::tables::grid] lengths]
     lmap workers {1 2 8 16 1000} {
         lmap group [orcalu::tables::groups $lengths 10 $workers] {llength $group}
     }
-} -result {11 11 {6 5} {3 3 3 2} {1 1 1 1 1 1 1 1 1 1 1}}
+} -result {11 11 {4 4 3} {3 2 2 2 2} {1 1 1 1 1 1 1 1 1 1 1}}
 
 test tables-1.9 {groups keep every length once and in order} -body {
     set lengths [dict get [orcalu::tables::grid] lengths]

@@ -133,9 +133,9 @@ proc orcalu::tables::corners {{limits ""}} {
 }
 
 # Lengths split into groups of nearly equal size, enough of them that every
-# worker gets at least two runs.
+# worker gets at least three runs, which keeps the last round short.
 proc orcalu::tables::groups {lengths tables workers} {
-    set count [expr {min([llength $lengths], max(1, int(ceil(2.0 * $workers / $tables))))}]
+    set count [expr {min([llength $lengths], max(1, int(ceil(3.0 * $workers / $tables))))}]
     set size [expr {[llength $lengths] / $count}]
     set extra [expr {[llength $lengths] % $count}]
     set groups {}
