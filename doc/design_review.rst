@@ -88,8 +88,11 @@ bench repeats yet.
      - Operating-point capacitances leave out the overlaps (1.45 fF against
        2.42 fF).
      - degrades margin
-     - The tables are not built yet.
-     - release1:tables is pending.
+     - The tables store Cgg = cgg + cgso + cgdo + cgbo, Cgs = -cgs + cgso,
+       Cgd = -cgd + cgdo and Cdd = cdd + cgdo + capbd.
+     - tests/tables.test (Cgg 2.43 fF against 2.42 fF from an AC run at
+       that point, and within 1.4 % of the AC run at every test point at tt
+       and ss_cold, ``make bench-tables`` of commit cf19494).
    * - DR9
      - 4800 fC at tt: the input dips to 0.29 V and a small sink leaves
        saturation.
@@ -109,8 +112,14 @@ bench repeats yet.
    * - DR11
      - One run for each device, corner, L and VSB is 440 runs.
      - degrades the CI budget
-     - The tables are not built yet.
-     - release1:tables is pending.
+     - One deck for each device, corner and group of lengths, 25 runs with
+       the passives, through the job pool. The runs cost 0.43 s of model
+       load and not 0.11 s, and a sweep costs the same per instance in
+       either arrangement, so the step is about twice as fast as one run a
+       length only with the coarser drain step of section 7 (K4).
+     - CI prints the step's time (``make tables``); ``make bench-tables``
+       of commit cf19494 on 8 workers: 9.8 to 12.4 s against 20.7 to
+       22.8 s, a ratio of 1.84 to 2.15 in wall time over three runs.
    * - DR12
      - tt at rest: MF with its body on vss leaves MD 0.10 V, and the loop
        peaks 3.1 times near 32 MHz.
@@ -488,3 +497,71 @@ became of each.
        The gain bench run by hand and by ``signoff sim --schematic`` gave
        all 64 gains equal to the printed precision at the five corners
        (tests/kit.test repeats tt and ss_cold).
+
+7 Device tables
+===============
+
+The cases below failed while the tables and the lookup were built. The
+figures are errors of the lookup against a direct operating point of the
+same finger (``orcalu::tables::probe``). Those of the fixed cases come from
+runs of the lookup with the old interpolation or grid, made while the step
+was built, which no test repeats. The rest are from the points of
+tests/tables.test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - K1
+     - Linear interpolation of the drain current: L 0.42 um, VGS 0.7125 V,
+       VDS 0.625 V, VSB 0.45 V gives +18 % (nfet, tt) and +89 % (pfet,
+       ss_cold), and a pfet of L 0.5 um between grid voltages +21 % at tt.
+     - degrades margin
+     - Currents, conductances and capacitances are interpolated in their
+       logarithm and lengths in log L.
+     - tests/tables.test 5.2 and 5.4, tests/lookup.test 2.x to 4.8.
+   * - K2
+     - Body steps of 0.3 V: the nfet at L 0.5 um, VSB 0.45 V, ss_cold is
+       read 2.1 % (id) and 2.5 % (gm) low even in log values.
+     - degrades margin
+     - VSB steps of 0.15 V (7 values).
+     - tests/tables.test 5.2 (at most 1.2 % at VSB 0.525 V).
+   * - K3
+     - Between two lengths of the grid (L 0.42 um) the lookup is 2.3 to
+       2.4 % off for the nfet and 5.9 to 6.6 % for the pfet (gds 15.6 % at
+       ss_cold).
+     - degrades margin
+     - None yet. The length grid would need more points between 0.25 and
+       1 um. Sizing takes lengths of the grid.
+     - tests/tables.test 5.3, four listed misses in tests/misses.
+   * - K4
+     - On the plain grid the table step was only 1.30 times faster than
+       one run a length in wall time (1.56 in CPU), because sweeps and not
+       model loads set the time.
+     - degrades the CI budget
+     - The drain steps by 0.1 V above 0.6 V, and the parent copies the
+       workers' row files without reading them, and every worker gets
+       three runs. A 50 mV gate step above
+       1 V was dropped, because the pfet at ss_cold was then read 3.0 %
+       (id) and 4.0 % (gm) low at VGS 1.225 V.
+     - ``make bench-tables`` of commit cf19494 on 8 workers (1.84 to 2.15
+       in wall time and 1.92 to 2.29 in CPU time over three runs, so the
+       target of 2 is met in two of them); tests/tables.test 5.4 at VDS
+       0.95 V.
+   * - K5
+     - Two workers give one deck a table with 77 fingers. ngspice refused
+       its single save of 1078 names with "save: too many args", recorded
+       no device values and still exited 0, and every row of the tables
+       repeated the sweep's last point. The step passed.
+     - blocks sign-off
+     - One save a finger. The pool fails a run that prints a refused
+       command, and the sweep reader fails a curve whose drain current
+       does not rise along the gate sweep.
+     - tests/tables.test 2.9 and 3.12 (one worker, 77 fingers a deck),
+       tests/pool.test 2.16.
+

@@ -16,7 +16,7 @@ holds the sky130A kit (its models and Magic files are read from
 | tool | used for |
 |---|---|
 | tclsh 8.6 with tcllib | the tool itself and its tests (tcltest) |
-| ngspice 45 | corner runs of the tests |
+| ngspice 45 | the device tables and the corner runs of the tests |
 | Magic 8.3 | layout generation and extraction |
 | netgen | LVS inside `signoff` |
 | KLayout | the kit's DRC deck inside `signoff` |
@@ -41,7 +41,9 @@ The make targets are listed below.
 
 | target | does |
 |---|---|
-| `make` | checks the kit, sizes, writes the views and draws the layout |
+| `make` | checks the kit, sweeps the device tables, sizes, writes the views and draws the layout |
+| `make tables` | the device and passive tables at the five corners under build/tables (section 2.3) |
+| `make bench-tables` | a benchmark, not a test: the table step against one ngspice run a device, corner and length |
 | `make size` | build/preamp/sizes.tcl, predicted.txt and margins.txt from blocks/preamp/spec.tcl |
 | `make views` | the schematic and bench decks under build/preamp/views |
 | `make layout` | build/preamp/preamp.gds |
@@ -49,7 +51,7 @@ The make targets are listed below.
 | `make sim BENCH=zin CORNER=tt` | one bench at one corner on the views built from the current specification (section 2.2) |
 | `make startup-slow` | the startup bench with 100 us supply ramps on the extracted layout at the five corners, which sign-off leaves out for its run time |
 | `make signoff` | `make`, then `signoff run signoff/preamp.toml` |
-| `make test` | every test, with the listed misses of tests/misses printed |
+| `make test` | the tables if they are stale, then every test, with the listed misses of tests/misses printed |
 | `make clean` | removes build/ |
 
 The tests run their ngspice jobs in a pool of one worker a core, each in its
@@ -128,16 +130,35 @@ which rebuilds build/preamp/views from the specification and runs the bench
 on that schematic and deck, through
 `signoff sim ... --schematic -D views=build/preamp/views`.
 
+### 2.3 Device tables
+
+`make tables` sweeps one 2 um finger of nfet_01v8 and pfet_01v8 at every
+length, gate, drain and body voltage of lib/orcalu/grid.tcl at the five
+corners, and small res_high_po and cap_mim_m3_1 runs at each corner, into
+build/tables/DEVICE/CORNER.tsv. On 8 cores it takes 9 to 12 s and 60 to
+90 s of CPU. A table is read through the lookup, in the gm/ID starter kit's
+convention:
+
+    tclsh
+    % lappend auto_path lib
+    % package require orcalu
+    % orcalu::lookup nfet_01v8 tt ID_W GM_ID 15 L 0.5 VDS 0.6
+
+The grid, the table format, the interpolation, its accuracy against direct
+operating points and the cost of the step are given in doc/tables.rst.
+Lengths between those of the grid are read up to 6.6 % off, so sizing
+takes its lengths from the grid.
+
 ## 3 Repository
 
 The folders follow the flow, one folder a concern.
 
 | path | holds |
 |---|---|
-| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, `orcalu header CORNER`, `orcalu post NAME BENCH`, `orcalu kit` and `orcalu help` |
-| lib/orcalu/ | kit facts and corner headers, readers, netlist writer, job pool, INL, DNL and peaking, power-down check, layout primitives |
+| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, `orcalu tables`, `table-files` and `bench-tables`, `orcalu header CORNER`, `orcalu post NAME BENCH`, `orcalu kit` and `orcalu help` |
+| lib/orcalu/ | kit facts and corner headers, the table grid, sweep and lookup, readers, netlist writer, job pool, INL, DNL and peaking, power-down check, layout primitives |
 | blocks/preamp/ | specification, sizing, schematic writer, bench templates and layout generator |
 | views/preamp/ | the committed schematic and bench decks, generated |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest files, their own cases, fixtures from elsewhere, and the planted faults |
-| doc/ | the design review |
+| doc/ | the design review and the description of the device tables |
