@@ -194,6 +194,20 @@ test tables-2.9 {a sweep that repeats one point fails and names the instance} -b
 } -returnCodes error -result "[file join $runs flat.txt]: the drain current of l0v0 does not rise along\
     the gate sweep at drain 0.1 V (1.0130e+02 to 1.0130e+02 A)"
 
+test tables-2.10 {a gate value 2 uV off the grid fails and one 0.5 uV off passes} -body {
+    set off {}
+    foreach {name value} {far 2.0000e-06 near 5.0000e-07} {
+        lassign [sweep_file $name "lreplace \$lines 1 1 \[lreplace \[lindex \$lines 1\] 1 1 $value\]"] \
+            path instances grid
+        if {[catch {orcalu::tables::read_sweep $path $instances $grid} message]} {
+            lappend off [regexp {:2: gate 2.0000e-06 V and drain} $message]
+        } else {
+            lappend off 0
+        }
+    }
+    set off
+} -result {1 0}
+
 test tables-2.8 {a sweep of other vectors fails} -body {
     lassign [sweep_file renamed {lreplace $lines 0 0 [string map {gm_l0v1 gmx_l0v1} [lindex $lines 0]]}] \
         path instances grid

@@ -5,7 +5,7 @@
 namespace eval orcalu::lookup {
     variable default_folder [file join $orcalu::root build tables]
     variable prefix         sky130_fd_pr__
-    variable columns        {l vsb vds vgs id gm gds gmbs vth vdsat cgg cgs cgd cdd}
+    variable columns        $orcalu::tables::columns
     variable required       {device corner finger_width l vsb vds vgs}
     variable axes           {l vsb vds vgs}
     variable tolerance      1e-9

@@ -121,11 +121,16 @@ proc orcalu::tables::short {device} {
     return $name
 }
 
-proc orcalu::tables::corners {{limits ""}} {
+proc orcalu::tables::limits {limits} {
     if {$limits eq ""} {
-        set limits [file join $orcalu::root signoff preamp.limits.toml]
+        return [file join $orcalu::root signoff preamp.limits.toml]
     }
-    set corners [dict get [orcalu::spec::read $limits] corner]
+    return $limits
+}
+
+proc orcalu::tables::corners {{limits ""}} {
+    set limits [limits $limits]
+    set corners [orcalu::spec::corners $limits]
     if {![llength $corners]} {
         error "$limits names no corner"
     }
@@ -407,29 +412,50 @@ proc orcalu::tables::split_run {folder spec} {
     return $total
 }
 
-proc orcalu::tables::header {device corner grid models} {
-    variable columns
-    set conditions "[dict get $corner process] fets"
+# The res and cap of a corner, and its process, supply and temperature for
+# the fets.
+proc orcalu::tables::conditions {corner {fets 1}} {
+    set parts {}
+    if {$fets} {
+        lappend parts "[dict get $corner process] fets"
+    }
     foreach key {res cap} {
         set value typical
         if {[dict exists $corner $key]} {
             set value [dict get $corner $key]
         }
-        append conditions ", $key $value"
+        lappend parts "$key $value"
     }
-    append conditions ", [dict get $corner vdd] V, [dict get $corner temp] C"
-    set lines [list \
-        [format "# %-13s %s" device sky130_fd_pr__[short $device]] \
-        [format "# %-13s %s" corner [dict get $corner name]] \
-        [format "# %-13s %s" conditions $conditions] \
-        [format "# %-13s %s" models [join $models { }]] \
-        [format "# %-13s %s" finger_width [dict get $grid finger_width]] \
-        [format "# %-13s %s" l [join [dict get $grid lengths] { }]] \
-        [format "# %-13s %s" vsb [join [dict get $grid vsb] { }]] \
-        [format "# %-13s %s" vds [join [dict get $grid vds_values] { }]] \
-        [format "# %-13s %s" vgs [join [dict get $grid vgs_values] { }]] \
-        [format "# %-13s %s" units "l um, voltages V, id A, gm gds gmbs S, capacitances F"] \
-        [join $columns \t]]
+    if {$fets} {
+        lappend parts "[dict get $corner vdd] V"
+    }
+    lappend parts "[dict get $corner temp] C"
+    return [join $parts ", "]
+}
+
+# Comment lines of a table head, from keys and values.
+proc orcalu::tables::comments {pairs} {
+    set lines {}
+    foreach {key value} $pairs {
+        lappend lines [format "# %-13s %s" $key $value]
+    }
+    return $lines
+}
+
+proc orcalu::tables::header {device corner grid models} {
+    variable columns
+    set lines [comments [list \
+        device       sky130_fd_pr__[short $device] \
+        corner       [dict get $corner name] \
+        conditions   [conditions $corner] \
+        models       [join $models { }] \
+        finger_width [dict get $grid finger_width] \
+        l            [join [dict get $grid lengths] { }] \
+        vsb          [join [dict get $grid vsb] { }] \
+        vds          [join [dict get $grid vds_values] { }] \
+        vgs          [join [dict get $grid vgs_values] { }] \
+        units        "l um, voltages V, id A, gm gds gmbs S, capacitances F"]]
+    lappend lines [join $columns \t]
     return [join $lines \n]\n
 }
 
@@ -484,21 +510,15 @@ proc orcalu::tables::passive_deck {corner grid kit} {
 }
 
 proc orcalu::tables::passive_tables {folder corner grid models figures} {
-    set conditions "res [expr {[dict exists $corner res] ? [dict get $corner res] : "typical"}],\
-        cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typical"}],\
-        [dict get $corner temp] C"
     set name [dict get $corner name]
+    set common [list corner $name conditions [conditions $corner 0] models [join $models { }]]
 
     set lengths [dict get $grid resistor_lengths]
-    lassign $lengths short long
-    set lines [list \
-        [format "# %-13s %s" device sky130_fd_pr__res_high_po] \
-        [format "# %-13s %s" corner $name] \
-        [format "# %-13s %s" conditions [regsub -all {\s+} $conditions { }]] \
-        [format "# %-13s %s" models [join $models { }]] \
-        [format "# %-13s %s" lengths [join $lengths { }]] \
-        [format "# %-13s %s" units "width um, sheet Ohm per square of drawn width, head Ohm"] \
-        "width\tsheet\thead"]
+    set short [lindex $lengths 0]
+    set lines [comments [list device sky130_fd_pr__res_high_po {*}$common \
+        lengths [join $lengths { }] \
+        units "width um, sheet Ohm per square of drawn width, head Ohm"]]
+    lappend lines "width\tsheet\thead"
     foreach width [dict get $grid resistor_widths] index [lsearch -all [dict get $grid resistor_widths] *] {
         set low [dict get $figures r${index}_0]
         set high [dict get $figures r${index}_[expr {[llength $lengths] - 1}]]
@@ -516,22 +536,17 @@ proc orcalu::tables::passive_tables {folder corner grid models figures} {
             [dict get $figures c$index]]
     }
     lassign [solve $rows] area fringe offset
-    set lines [list \
-        [format "# %-13s %s" device sky130_fd_pr__cap_mim_m3_1] \
-        [format "# %-13s %s" corner $name] \
-        [format "# %-13s %s" conditions [regsub -all {\s+} $conditions { }]] \
-        [format "# %-13s %s" models [join $models { }]] \
-        [format "# %-13s %s" sides [join [lmap side [dict get $grid capacitor_sides] {join $side x}] { }]] \
-        [format "# %-13s %s" units "area F/um2, fringe F/um of perimeter, offset F"] \
-        "area\tfringe\toffset" \
-        [format "%.6g\t%.6g\t%.6g" $area $fringe $offset]]
+    set lines [comments [list device sky130_fd_pr__cap_mim_m3_1 {*}$common \
+        sides [join [lmap side [dict get $grid capacitor_sides] {join $side x}] { }] \
+        units "area F/um2, fringe F/um of perimeter, offset F"]]
+    lappend lines "area\tfringe\toffset" [format "%.6g\t%.6g\t%.6g" $area $fringe $offset]
     write [file join $folder cap_mim_m3_1 $name.tsv] [join $lines \n]\n
 }
 
 # Three linear equations, each row a b c and the right-hand side.
 proc orcalu::tables::solve {rows} {
     lassign $rows r1 r2 r3
-    set determinant [determinant $r1 $r2 $r3 {0 1 2}]
+    set determinant [determinant $r1 $r2 $r3]
     if {abs($determinant) < 1e-12} {
         error "capacitor sides give no solution for area, fringe and offset"
     }
@@ -541,17 +556,17 @@ proc orcalu::tables::solve {rows} {
         foreach row [list $r1 $r2 $r3] {
             lappend replaced [lreplace $row $column $column [lindex $row 3]]
         }
-        lappend solution [expr {[determinant {*}$replaced {0 1 2}] / $determinant}]
+        lappend solution [expr {[determinant {*}$replaced] / $determinant}]
     }
     return $solution
 }
 
-proc orcalu::tables::determinant {r1 r2 r3 columns} {
-    lassign $columns a b c
-    return [expr {
-        [lindex $r1 $a] * ([lindex $r2 $b] * [lindex $r3 $c] - [lindex $r2 $c] * [lindex $r3 $b])
-      - [lindex $r1 $b] * ([lindex $r2 $a] * [lindex $r3 $c] - [lindex $r2 $c] * [lindex $r3 $a])
-      + [lindex $r1 $c] * ([lindex $r2 $a] * [lindex $r3 $b] - [lindex $r2 $b] * [lindex $r3 $a])}]
+proc orcalu::tables::determinant {r1 r2 r3} {
+    lassign $r1 a1 b1 c1
+    lassign $r2 a2 b2 c2
+    lassign $r3 a3 b3 c3
+    return [expr {$a1 * ($b2 * $c3 - $c2 * $b3) - $b1 * ($a2 * $c3 - $c2 * $a3)
+        + $c1 * ($a2 * $b3 - $b2 * $a3)}]
 }
 
 # -----------------------------------------------------------------------------
@@ -606,6 +621,7 @@ proc orcalu::tables::build {args} {
     set jobs {}
     set blocks [dict create]
     set rows_command [list [info nameofexecutable] [file join $orcalu::root bin orcalu] rows .]
+    set sweeps [dict create vgs [dict get $grid vgs] vds [dict get $grid vds]]
     foreach device $devices {
         foreach corner $corners {
             set key [list [short $device] [dict get $corner name]]
@@ -614,8 +630,8 @@ proc orcalu::tables::build {args} {
                     set run [file join $runs [join $key -]-$index]
                     lassign [sweep_deck $device $corner $group $grid $kit] deck instances
                     set parts [list [list sweep.txt $instances]]
-                    lappend jobs [list $run $deck {points rows} [concat $rows_command \
-                        [list [dict create vgs [dict get $grid vgs] vds [dict get $grid vds] parts $parts]]]]
+                    lappend jobs [list $run $deck {points rows} \
+                        [concat $rows_command [list [dict replace $sweeps parts $parts]]]]
                     foreach instance $instances {
                         dict set blocks [concat $key [lrange $instance 1 2]] $run
                     }
@@ -631,8 +647,8 @@ proc orcalu::tables::build {args} {
                             dict set blocks [concat $key [lrange $instance 1 2]] $run
                         }
                     }
-                    lappend jobs [list $run $deck $names [concat $rows_command \
-                        [list [dict create vgs [dict get $grid vgs] vds [dict get $grid vds] parts $parts]]]]
+                    lappend jobs [list $run $deck $names \
+                        [concat $rows_command [list [dict replace $sweeps parts $parts]]]]
                 }
             }
         }
@@ -680,6 +696,7 @@ proc orcalu::tables::build {args} {
             set path [file join $folder $device $name.tsv]
             file mkdir [file dirname $path]
             set out [open $path.new w]
+            fconfigure $out -translation binary
             try {
                 puts -nonewline $out [header $device $corner $grid \
                     [model_files [orcalu::kit::header $corner kit $kit]]]
@@ -691,7 +708,6 @@ proc orcalu::tables::build {args} {
                             error "table of $device at $name: $block is missing"
                         }
                         set in [open $block rb]
-                        fconfigure $out -translation binary
                         fcopy $in $out
                         close $in
                         incr rows $points
@@ -758,19 +774,10 @@ proc orcalu::tables::probe_deck {device corner point {kit sky130A} {width ""}} {
 # Figures of each probe, given as {device corner point}, keyed by its place
 # in the list.  Figure names drop the probe_ prefix.
 proc orcalu::tables::probe {probes folder {kit sky130A} {limits ""}} {
-    set corners [corners $limits]
     set jobs {}
     foreach probe $probes index [lsearch -all $probes *] {
         lassign $probe device name point
-        set corner ""
-        foreach candidate $corners {
-            if {[dict get $candidate name] eq $name} {
-                set corner $candidate
-            }
-        }
-        if {$corner eq ""} {
-            error "no corner '$name' in the limits file"
-        }
+        set corner [orcalu::spec::corner [limits $limits] $name]
         lassign [probe_deck $device $corner $point $kit] deck names
         lappend jobs [list [file join $folder probe-$index] $deck $names]
     }
