@@ -135,9 +135,9 @@ on that schematic and deck, through
 `make tables` sweeps one 2 um finger of nfet_01v8 and pfet_01v8 at every
 length, gate, drain and body voltage of lib/orcalu/grid.tcl at the five
 corners, and small res_high_po and cap_mim_m3_1 runs at each corner, into
-build/tables/DEVICE/CORNER.tsv. On 8 cores it took 9.8 to 12.4 s and 70 to
-91 s of CPU in the `make bench-tables` runs of commit cf19494. A table is read through the lookup, in the gm/ID starter kit's
-convention:
+build/tables/DEVICE/CORNER.tsv. On 8 cores it took 9.8 to 12.4 s and 70
+to 91 s of CPU in the `make bench-tables` runs of commit cf19494. A table
+is read through the lookup, in the gm/ID starter kit's convention:
 
     tclsh
     % lappend auto_path lib
