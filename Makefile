@@ -23,7 +23,7 @@ ifeq ($(TABLES),)
 $(error `orcalu table-files` lists no tables)
 endif
 
-.PHONY: all kit tables bench-tables size views layout commit-views sim startup-slow test signoff clean
+.PHONY: all kit tables bench-tables size views layout commit-views sim startup-slow mc crossings test signoff clean
 
 all: kit tables $(VIEWS) $(GDS)
 	@echo
@@ -72,6 +72,37 @@ sim: $(VIEWS)
 # runs the 1 us ramps only
 startup-slow: $(GDS)
 	signoff sim signoff/$(BLOCK).toml startup -D startup=startup_slow
+
+# fixed-seed mismatch outside sign-off, on the extracted layout: the match
+# bench at every corner and the supply bench at ff_cold, RUNS samples each
+RUNS ?= 200
+MC   := $(BUILD)/mc
+mc: $(VIEWS) $(GDS)
+	rm -rf $(MC)
+	signoff sim signoff/$(BLOCK).toml match --samples $(RUNS) -D views=$(BUILD)/views --out $(MC)/match
+	signoff sim signoff/$(BLOCK).toml supply --samples $(RUNS) --corner ff_cold -D views=$(BUILD)/views --out $(MC)/supply
+	$(ORCALU) mc $(MC) $(RUNS) > $(MC)/summary.txt
+	@cat $(MC)/summary.txt
+
+# every bench of sign-off once at each crossing of signoff/crossings.toml,
+# and with other detectors at the five corners, on the extracted layout and
+# outside sign-off, with the second and aborted wakes at both codes.  A
+# missed row is a result, so signoff's exit is not taken; a run that wrote
+# no value fails the table.
+CROSS        := $(BUILD)/crossings
+CROSS_BENCH  := zin gain supply linearity transfer startup wakeup
+DETECTORS    := 3 30
+CROSS_SIM    := signoff sim signoff/crossings.toml $(CROSS_BENCH) --samples 0 -D wakeup=wakeup_full
+crossings: $(VIEWS) $(GDS)
+	rm -rf $(CROSS)
+	$(CROSS_SIM) --corner $$($(ORCALU) crossing-corners) -D views=$(BUILD)/views --out $(CROSS)/ranges || true
+	for pf in $(DETECTORS); do \
+	    $(ORCALU) views-detector $(BLOCK) $$pf $(CROSS)/views_$${pf}pf || exit 1; \
+	    $(CROSS_SIM) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -D views=$(CROSS)/views_$${pf}pf \
+	        --out $(CROSS)/detector_$${pf}pf || true; \
+	done
+	$(ORCALU) crossings $(CROSS) "$(CROSS_BENCH)" > $(CROSS)/summary.txt
+	@cat $(CROSS)/summary.txt
 
 test: tables
 	tclsh tests/all.tcl

@@ -112,13 +112,27 @@ set jobs [list \
     [bench_job gain gain [file join $cases standin_planted_bit.sp] {gain_code32 gain_code63}] \
     [list [file join $runs replica] \
         [orcalu::sim::deck "* replicas" $tt $replica_body [list [file join $root views preamp preamp.spice]]] \
-        $replica_names]]
+        $replica_names] \
+    [bench_job match match $schematic {gain_code16 gain_code63 mirror_rest_ua}] \
+    [bench_job wake200 wakeup [file join $cases standin_wake_200n.sp] {iq_awake16 qo_second63_ready_1}] \
+    [bench_job wake400 wakeup [file join $cases standin_wake_400n.sp] {iq_awake16 qo_second63_ready_1}]]
 
 # The transfer deck writes its curves to files and prints no figure, so
 # its run is made to print the operating point's supply for the pool to
 # check.
 lset jobs 7 1 [string map {"let vh = v(vdd)" "let vh = v(vdd)\nprint vh"} [lindex $jobs 7 1]]
 lset jobs 7 2 vh
+
+# The match run also prints the current of the 16 input units, which only
+# the schematic's device names reach.
+set units {}
+for {set unit 0} {$unit < 16} {incr unit} {
+    lappend units "@m.xdut.xmd$unit.msky130_fd_pr__pfet_01v8\[id\]"
+}
+set match_job [lsearch -index 0 $jobs [file join $runs match]]
+lset jobs $match_job 1 [string map [list "\n.endc" \
+    "\nlet md_ua = abs([join $units { + }]) * 1e6\nprint md_ua\n.endc"] [lindex $jobs $match_job 1]]
+lset jobs $match_job 2 {gain_code16 mirror_rest_ua md_ua}
 
 # each run on its own, so one failed run leaves the others' results
 set results [dict create]
@@ -300,5 +314,103 @@ test benches-4.3 {MF's single finger times its fingers carries MF's current} -bo
     within [expr {[dict get $figures id_mf_finger] * [string range $fingers 3 end]}] \
         [dict get $figures id_mf] 0.02
 } -result 1
+
+# -----------------------------------------------------------------------------
+# Matching
+# -----------------------------------------------------------------------------
+
+# With out held at nd's voltage the code-16 group carries what the 16 input
+# units carry, which a schematic run reads from the units themselves.
+test benches-7.1 {the match bench's rest current is the input units' own} -body {
+    set figures [ran match]
+    list [expr {[dict get $figures md_ua] > 1.0}] \
+        [within [dict get $figures mirror_rest_ua] [dict get $figures md_ua] 0.002]
+} -result {1 1}
+
+# The code-16 gain of the match bench is the gain bench's, here both on the
+# committed schematic at tt.
+test benches-7.2 {the match bench's code-16 gain is the gain bench's} -body {
+    set check [orcalu::pool::run [list [bench_job gain_schematic gain $schematic gain_code16]]]
+    within [dict get [ran match] gain_code16] \
+        [dict get $check [file join $runs gain_schematic] gain_code16] 1e-4
+} -result 1
+
+# -----------------------------------------------------------------------------
+# Wake-up
+# -----------------------------------------------------------------------------
+
+# The wake stand-ins carry w (5 uA + the detector current), where w falls
+# to 0 within nanoseconds in the sleep and rises as 1 - exp(-t / tau) from
+# the moment pd falls through half the supply, 0.5 ns after the wake
+# command.  Against the settled 160 fC, a pulse starting s ns after the
+# wake command therefore loses 5 uA tau exp(-(s - 0.5) / tau) (1 -
+# exp(-250 / tau)) of rest current over its window and the pulse's charge
+# weighted by exp(-(t - 0.5) / tau), which is integrated here over the
+# 1 ns edges and 9 ns top of 16 uA.
+proc standin_error {start tau} {
+    set rest [expr {5e-6 * $tau * 1e-9 * exp(-($start - 0.5) / $tau) * (1 - exp(-250.0 / $tau))}]
+    set lost 0.0
+    set step 0.001
+    for {set index 0} {$index < 11000} {incr index} {
+        set t [expr {($index + 0.5) * $step}]
+        set current [expr {$t < 1 ? 16e-6 * $t : ($t < 10 ? 16e-6 : 16e-6 * (11 - $t))}]
+        set lost [expr {$lost + $current * exp(-($start + $t - 0.5) / $tau) * $step * 1e-9}]
+    }
+    return [expr {-100.0 * ($rest + $lost) / 160e-15}]
+}
+
+# The first pulse of the train from which every later one is within 1 %,
+# in us, or the train's end.
+proc standin_wake {tau} {
+    set wake 2.625
+    foreach start [lreverse {125 375 625 875 1125 1375 1625 1875 2125 2375}] {
+        if {abs([standin_error $start $tau]) > 1.0} {
+            break
+        }
+        set wake [expr {$start / 1000.0}]
+    }
+    return $wake
+}
+
+# With tau = 200 ns the rest current's share makes the error 1.97 % at
+# 1.125 us and 0.56 % at 1.375 us, so the block is awake at 1.375 us; a
+# reading against the waking block's own rest would give 1.125 us, and
+# one with tau halved or doubled 0.625 or 2.625 us.
+test benches-6.1 {every wake case of the 200 ns stand-in wakes when the hand calculation says} -body {
+    ran wake200
+    set figures [preamp::benches::post wakeup [file join $runs wake200]]
+    list [standin_wake 200] [dict get $figures wake_us] [dict get $figures wake_us_first16] \
+        [dict get $figures wake_us_first63] [dict get $figures wake_us_second63] \
+        [dict get $figures wake_us_aborted63]
+} -result {1.375 1.375 1.375 1.375 1.375 1.375}
+
+test benches-6.2 {the first pulse of the 200 ns stand-in is off as the hand calculation says} -body {
+    ran wake200
+    set figures [preamp::benches::post wakeup [file join $runs wake200]]
+    set expected [standin_error 125 200]
+    list [format %.0f $expected] [within [dict get $figures wake_first_error_pct_first63] $expected 0.01] \
+        [within [dict get $figures wake_first_error_pct_aborted63] $expected 0.01]
+} -result {-291 1 1}
+
+# With tau = 400 ns no pulse of the train is within 1 % (1.80 % at
+# 2.375 us), and the pulse at ready is the worst from ready on.
+test benches-6.3 {the 400 ns stand-in has not woken by the end of the train} -body {
+    ran wake400
+    set figures [preamp::benches::post wakeup [file join $runs wake400]]
+    list [standin_wake 400] [dict get $figures wake_us] [dict get $figures wake_us_second63]
+} -result {2.625 2.625 2.625}
+
+test benches-6.4 {the error at ready of the 400 ns stand-in is the hand calculation's} -body {
+    ran wake400
+    set figures [preamp::benches::post wakeup [file join $runs wake400]]
+    set expected [standin_error 2000 400]
+    list [format %.2f $expected] [within [dict get $figures wake_error_pct] [expr {abs($expected)}] 0.01] \
+        [within [dict get $figures wake_ready_error_pct_second63] $expected 0.01]
+} -result {-4.58 1 1}
+
+test benches-6.5 {the stand-in's nd, 0.4 V under the supply, is read in the sleep} -body {
+    ran wake200
+    format %.3f [dict get [preamp::benches::post wakeup [file join $runs wake200]] wake_nd_over_vdd_v]
+} -result -0.400
 
 cleanupTests

@@ -507,6 +507,233 @@ test post-6.3 {orcalu post on a missing run folder fails} -body {
 
 test post-6.4 {orcalu post of a bench without a post script fails} -body {
     post_command [folder cli_zin {}] zin
-} -result "failed: orcalu: bench zin has no post script (benches with one: gain, linearity, transfer, startup, startup_slow)"
+} -result "failed: orcalu: bench zin has no post script (benches with one: gain, linearity, transfer, startup, startup_slow, wakeup, wakeup_full)"
+
+# -----------------------------------------------------------------------------
+# Wake-up: the errors, settling and worst error of a train
+# -----------------------------------------------------------------------------
+
+set train {125 375 625 875 1125 1375 1625 1875 2125 2375}
+
+test post-8.1 {errors are in % of the same pulse's settled response} -body {
+    lmap error [orcalu::post::errors {99 102 50} {100 100 40}] {format %.3f $error}
+} -result {-1.000 2.000 25.000}
+
+test post-8.2 {a settled response that is not positive fails} -body {
+    orcalu::post::errors {1 2} {1 -2}
+} -returnCodes error -result "a settled response of -2 is not positive"
+
+test post-8.3 {more responses than settled ones fail} -body {
+    orcalu::post::errors {1 2 3} {1 2}
+} -returnCodes error -result "3 responses but 2 settled responses"
+
+test post-8.4 {a garbled response fails} -body {
+    orcalu::post::errors {1 nan} {1 2}
+} -returnCodes error -result "responses: 'nan' is not a finite number"
+
+test post-8.5 {the train settles at its first pulse from which every later one is within} -body {
+    dict get [orcalu::post::settle $train {-80 -20 -5 -1.2 -0.9 0.5 0.2 0.1 0 0} 1.0] time
+} -result 1125
+
+test post-8.6 {an error at the limit is within} -body {
+    dict get [orcalu::post::settle $train {-80 -20 -5 -1.0 -0.9 0.5 0.2 0.1 0 0} 1.0] time
+} -result 875
+
+test post-8.7 {an error just past the limit is not} -body {
+    dict get [orcalu::post::settle $train {-80 -20 -5 -1.0001 -0.9 0.5 0.2 0.1 0 0} 1.0] time
+} -result 1125
+
+test post-8.8 {a later excursion past the limit moves the settling after it} -body {
+    dict get [orcalu::post::settle $train {-80 -0.5 0.5 0.2 -1.5 0.5 0.2 0.1 0 0} 1.0] time
+} -result 1375
+
+test post-8.9 {an excursion above counts as one below} -body {
+    dict get [orcalu::post::settle $train {-80 -0.5 0.5 0.2 1.5 0.5 0.2 0.1 0 0} 1.0] time
+} -result 1375
+
+test post-8.10 {a train still off at its last pulse has not settled} -body {
+    set result [orcalu::post::settle $train {-80 -20 -5 -4 -3 -2 -1.5 -1.4 -1.3 -1.2} 1.0]
+    list [dict get $result time] [dict get $result settled]
+} -result {2625 0}
+
+test post-8.11 {a train within from its first pulse settles there} -body {
+    dict get [orcalu::post::settle $train {0 0 0 0 0 0 0 0 0 0} 1.0] time
+} -result 125
+
+test post-8.12 {starts out of order fail} -body {
+    orcalu::post::settle {125 375 250} {0 0 0} 1.0
+} -returnCodes error -result "pulse starts must rise, but 250 follows 375"
+
+test post-8.13 {an uneven train fails} -body {
+    orcalu::post::settle {125 375 700} {0 0 0} 1.0
+} -returnCodes error -result "a regular train is evenly spaced, but its pulses are 250 and 325 apart"
+
+test post-8.14 {fewer errors than pulses fail} -body {
+    orcalu::post::settle {125 375 625} {0 0} 1.0
+} -returnCodes error -result "3 pulse starts but 2 errors"
+
+test post-8.15 {a limit that is not positive fails} -body {
+    orcalu::post::settle {125 375} {0 0} 0
+} -returnCodes error -result "the limit must be positive, not 0"
+
+test post-8.16 {the worst error from ready on, the larger one last} -body {
+    set worst [orcalu::post::after_ready {{1875 -5} {2000 0.6} {2125 -0.9} {2375 0.1}} 2000]
+    list [dict get $worst error_pct] [dict get $worst at]
+} -result {0.9 2125}
+
+test post-8.17 {the worst error from ready on, the larger one first} -body {
+    set worst [orcalu::post::after_ready {{1875 -5} {2000 -0.9} {2125 0.6} {2375 0.1}} 2000]
+    list [dict get $worst error_pct] [dict get $worst at]
+} -result {0.9 2000}
+
+test post-8.18 {of two equal errors the earlier pulse is named} -body {
+    dict get [orcalu::post::after_ready {{2125 0.7} {2000 -0.7}} 2000] at
+} -result 2125
+
+test post-8.19 {a pulse just before ready does not count} -body {
+    dict get [orcalu::post::after_ready {{1999.9 -5} {2125 0.2}} 2000] error_pct
+} -result 0.2
+
+test post-8.20 {no response from ready on fails} -body {
+    orcalu::post::after_ready {{1875 0.1} {1999 0.2}} 2000
+} -returnCodes error -result "no response starts at or after ready (2000), so the error from ready on is not known"
+
+test post-8.21 {a garbled pulse fails} -body {
+    orcalu::post::after_ready {{2000 0.1 3}} 2000
+} -returnCodes error -result "a pulse is a start and an error, not '2000 0.1 3'"
+
+test post-8.22 {the spread of settled responses from their mean} -body {
+    format %.3f [dict get [orcalu::post::spread {99 100 101 100}] spread_pct]
+} -result 1.000
+
+test post-8.23 {settled responses that average below zero fail} -body {
+    orcalu::post::spread {-1 -2}
+} -returnCodes error -result "the settled responses average -1.5, which is not positive"
+
+# -----------------------------------------------------------------------------
+# Wake-up: the bench's post script on written run logs
+# -----------------------------------------------------------------------------
+
+# A run.log of the sign-off form of the wakeup bench.  Every awake response
+# is 640 fC, except the first pulse of a train, which has no pulse before
+# it and gives 620 fC.  errors holds a list of errors in % for any reading,
+# one a pulse; the others answer as settled.  nd holds the highest nd less
+# vdd of any run's sleeps (default -0.25 V).  skip names a figure left out,
+# and garble one printed as text.
+proc wake_log {name {errors {}} {nd {}} {skip {}} {garble {}}} {
+    set runs [preamp::benches::wake_runs wakeup]
+    set lines {}
+    set settled {}
+    for {set pulse 0} {$pulse < 10} {incr pulse} {
+        lappend settled [expr {$pulse == 0 ? 620e-15 : 640e-15}]
+    }
+    dict for {run spec} $runs {
+        lappend lines "iq_$run = 1.7e-05"
+        set sleeps [expr {[llength [preamp::benches::wake_events [dict get $spec case]]] / 2}]
+        for {set sleep 1} {$sleep <= $sleeps} {incr sleep} {
+            set value [expr {[dict exists $nd $run] ? [dict get $nd $run] : -0.25}]
+            lappend lines "nd_vdd_${run}_$sleep = $value at= 1e-06"
+        }
+        foreach reading [dict get $spec readings] {
+            lassign $reading reading_name command starts
+            set q 0.0
+            set index 0
+            lappend lines "qo_${reading_name}_0 = $q"
+            foreach start $starts {
+                set error 0.0
+                if {[dict exists $errors $reading_name]} {
+                    set error [lindex [dict get $errors $reading_name] $index]
+                }
+                set q [expr {$q + [lindex $settled $index] * (1 + $error / 100.0) / $preamp::benches::qout_f}]
+                incr index
+                lappend lines [format "qo_%s_%d = %.12e" $reading_name $index $q]
+            }
+        }
+    }
+    set kept {}
+    foreach line $lines {
+        set figure [lindex $line 0]
+        if {$figure eq $skip} {
+            continue
+        }
+        if {$figure eq $garble} {
+            set line "$figure = not-a-number"
+        }
+        lappend kept $line
+    }
+    return [folder $name $kept]
+}
+
+proc wake_figures {args} {
+    return [preamp::benches::post wakeup [wake_log {*}$args]]
+}
+
+set settling {-80 -20 -5 -1.5 -0.6 0.3 0.1 0 0 0}
+
+test post-9.1 {a block that is settled at once wakes at the first pulse} -body {
+    set figures [wake_figures wake_settled]
+    list [dict get $figures wake_us] [dict get $figures wake_error_pct] \
+        [dict get $figures wake_us_second63] [dict get $figures wake_us_first16]
+} -result {0.125 0.0 0.125 0.125}
+
+test post-9.2 {each case's settling is read on its own train} -body {
+    set figures [wake_figures wake_cases [dict create first16 $settling aborted63 \
+        {-80 -20 -5 -4 -3 -2 -1.5 -1.01 -0.2 0.1}]]
+    list [dict get $figures wake_us_first16] [dict get $figures wake_us_first63] \
+        [dict get $figures wake_us_aborted63] [dict get $figures wake_us]
+} -result {1.125 0.125 2.125 2.125}
+
+test post-9.3 {the slowest case sets wake_us when it comes first} -body {
+    set figures [wake_figures wake_first_slow [dict create first16 {-80 -20 -5 -4 -3 -2 -1.5 -1.01 -0.2 0.1} \
+        aborted63 $settling]]
+    list [dict get $figures wake_us] [dict get $figures wake_us_aborted63]
+} -result {2.125 1.125}
+
+test post-9.4 {a pulse at the ready edge just past the limit fails the error} -body {
+    set figures [wake_figures wake_ready_past [dict create second63_ready {1.001}]]
+    list [format %.4f [dict get $figures wake_error_pct]] [format %.4f [dict get $figures wake_error_pct_second63]] \
+        [dict get $figures wake_us]
+} -result {1.0010 1.0010 0.125}
+
+test post-9.5 {a pulse at the ready edge is held to the awake run's first pulse} -body {
+    set figures [wake_figures wake_ready_within [dict create first16_ready {0.999}]]
+    format %.4f [dict get $figures wake_ready_error_pct_first16]
+} -result 0.9990
+
+test post-9.6 {a train pulse after ready just past the limit sets the error} -body {
+    set figures [wake_figures wake_train_past [dict create first63 {0 0 0 0 0 0 0 0 -1.0002 0.3}]]
+    list [format %.4f [dict get $figures wake_error_pct_first63]] [dict get $figures wake_us_first63]
+} -result {1.0002 2.375}
+
+test post-9.7 {the worst error of the cases, the larger one first} -body {
+    set figures [wake_figures wake_error_first [dict create first16_ready {0.8} aborted63_ready {-0.3}]]
+    format %.4f [dict get $figures wake_error_pct]
+} -result 0.8000
+
+test post-9.8 {the worst error of the cases, the larger one last} -body {
+    set figures [wake_figures wake_error_last [dict create first16_ready {0.3} aborted63_ready {-0.8}]]
+    format %.4f [dict get $figures wake_error_pct]
+} -result 0.8000
+
+test post-9.9 {the highest nd over the supply, the higher one first and last} -body {
+    list [dict get [wake_figures wake_nd_first {} [dict create first16 0.4 second63 0.1]] wake_nd_over_vdd_v] \
+        [dict get [wake_figures wake_nd_last {} [dict create second63 0.1 aborted63_ready 0.4]] wake_nd_over_vdd_v]
+} -result {0.4 0.4}
+
+test post-9.10 {an awake run whose pulses differ by a tenth of the limit cannot read the wake} -body {
+    wake_figures wake_unsettled [dict create awake63 {0 0 0 0 0 0.12 0 0 0 0}]
+} -returnCodes error -match glob -result "the awake run at code 63 answers its pulses up to 0.1*"
+
+test post-9.11 {a missing figure fails} -body {
+    wake_figures wake_missing {} {} qo_second63_4
+} -returnCodes error -result "figure qo_second63_4 is missing"
+
+test post-9.12 {a garbled figure fails} -body {
+    wake_figures wake_garbled {} {} {} qo_aborted63_ready_1
+} -returnCodes error -result "figure qo_aborted63_ready_1 has no readable value: 'qo_aborted63_ready_1 = not-a-number'"
+
+test post-9.13 {an empty run log fails} -body {
+    preamp::benches::post wakeup [folder wake_empty {}]
+} -returnCodes error -match glob -result "figure * is missing"
 
 cleanupTests

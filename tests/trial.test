@@ -315,6 +315,39 @@ foreach {line usage} {
     } -result [list 2 {} "orcalu: wrong number of arguments for $command, use: $usage"]
 }
 
+test trial-6.9.1 {orcalu mc refuses fewer than two samples} -body {
+    streams $root tclsh bin/orcalu mc build/preamp/mc 1
+} -result {1 {} {orcalu: RUNS must be a whole number of 2 or more, not '1'}}
+
+test trial-6.9.2 {orcalu mc on a folder that make mc did not fill fails} -body {
+    lassign [streams $root tclsh bin/orcalu mc [file join $runs no_mc] 3] status output errors
+    list $status $output [string match "orcalu: *no_mc/match/spec/match is missing; the match bench was not run" $errors]
+} -result {1 {} 1}
+
+test trial-6.9.3 {orcalu views-detector refuses a detector that is not a positive number} -body {
+    streams $root tclsh bin/orcalu views-detector preamp -3 [file join $runs det]
+} -result {1 {} {orcalu: the detector capacitance must be a positive number of pF, not '-3'}}
+
+test trial-6.9.4 {a 3 pF detector reaches the decks of views-detector, the schematic unchanged} -body {
+    set folder [file join $runs det3]
+    orcalu $root views-detector preamp 3 $folder
+    set wake [slurp [file join $folder benches wakeup.spice]]
+    set schematic [slurp [file join $folder preamp.spice]]
+    set committed [slurp [file join $root views preamp preamp.spice]]
+    list [regexp -all -line {^cdet in 0 3p$} $wake] [string match "* 3 pF detector" [lindex [split $wake \n] 0]] \
+        [string equal [lrange [split $schematic \n] 3 end] [lrange [split $committed \n] 3 end]]
+} -result {1 1 1}
+
+test trial-6.9.5 {orcalu crossings on a folder without its runs fails} -body {
+    lassign [streams $root tclsh bin/orcalu crossings [file join $runs no_crossings] "zin"] status output errors
+    list $status [string match "orcalu: *no_crossings holds no detector_*pf run" $errors]
+} -result {1 1}
+
+test trial-6.9.6 {orcalu crossing-corners lists the corners that the specification lacks} -body {
+    lassign [streams $root tclsh bin/orcalu crossing-corners] status output errors
+    list $status [lindex [split $output ,] 0] [expr {"tt" in [split $output ,]}]
+} -result {0 ss_cold_rlow 0}
+
 test trial-6.7.1 {an unknown bench is refused before SIGNOFF_DIR, with the post scripts} -body {
     lassign [streams $root env -u SIGNOFF_DIR tclsh bin/orcalu post preamp nosuch] status output errors
     list $status $output [llength [split $errors \n]] [string match \
@@ -323,7 +356,7 @@ test trial-6.7.1 {an unknown bench is refused before SIGNOFF_DIR, with the post 
 
 test trial-6.7.2 {a bench without a post script is refused before SIGNOFF_DIR} -body {
     streams $root env -u SIGNOFF_DIR tclsh bin/orcalu post preamp zin
-} -result {1 {} {orcalu: bench zin has no post script (benches with one: gain, linearity, transfer, startup, startup_slow)}}
+} -result {1 {} {orcalu: bench zin has no post script (benches with one: gain, linearity, transfer, startup, startup_slow, wakeup, wakeup_full)}}
 
 test trial-6.8 {the gain post script on a zin run names the run.log and the likely cause} -body {
     set folder [file join $runs zin_run]

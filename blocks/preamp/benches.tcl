@@ -3,13 +3,16 @@
 # =============================================================================
 
 namespace eval preamp::benches {
-    variable names {zin gain supply linearity transfer startup startup_slow}
+    variable names {zin gain supply linearity transfer startup startup_slow wakeup wakeup_full match}
 
     # benches with a post script, each in its own NAME_post
-    variable posts {gain linearity transfer startup startup_slow}
+    variable posts {gain linearity transfer startup startup_slow wakeup wakeup_full}
 
     # benches written from another bench's template
-    variable templates {startup_slow startup}
+    variable templates {startup_slow startup wakeup_full wakeup}
+
+    # the project's root, for the limits file
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # linearity: 10 ns pulses with 1 ns edges, one every spacing_ns.  The
     # output must be back within settle of a pulse's ideal current before
@@ -42,6 +45,33 @@ namespace eval preamp::benches {
     variable wake_us    1
     variable settle_us  20
     variable nodes      {in in nd xdut.nd pg xdut.pg vg1 xdut.vg1}
+
+    # wakeup: every run starts awake at its operating point and goes to
+    # sleep at enter_ns, so each wake starts from a sleep reached from an
+    # awake block.  A second wake follows awake_ns after the first, an
+    # aborted one abort_ns after it, each after a sleep of sleep_ns.  The
+    # regular train has count pulses of charge_fc, from first_ns after the
+    # wake command every spacing_ns, and one more run a wake holds the single
+    # pulse at ready.  Ready is the wake_time row's limit and the error limit
+    # the wake_error row's, both read from the limits file.  The sign-off
+    # form runs the second and aborted wakes at code 63 only; `make
+    # crossings` runs the full form.
+    variable wake_enter_ns   50
+    variable wake_sleep_ns   1000
+    variable wake_edge_ns    1
+    variable wake_awake_ns   4000
+    variable wake_abort_ns   500
+    variable wake_first_ns   125
+    variable wake_spacing_ns 250
+    variable wake_count      10
+    variable wake_charge_fc  160
+    variable wake_codes      {16 63}
+    variable wake_cases {
+        wakeup      {first {16 63} second {63} aborted {63}}
+        wakeup_full {first {16 63} second {16 63} aborted {16 63}}
+    }
+    # the output's charge is integrated on this capacitance, in farad
+    variable qout_f 1e-9
 }
 
 proc preamp::benches::code_lines {code} {
@@ -379,6 +409,330 @@ proc preamp::benches::startup_slow_post {folder} {
 }
 
 # -----------------------------------------------------------------------------
+# Wake-up
+# -----------------------------------------------------------------------------
+
+# The ready time and the error limit of the wake-up reading: the wake_time
+# row's limit stands for ready until the sequencer gives one, and a
+# response is settled within the wake_error row's limit.
+proc preamp::benches::wake_limits {} {
+    variable root
+    set limits [file join $root signoff preamp.limits.toml]
+    set found [dict create]
+    foreach row [dict get [orcalu::spec::read $limits] spec] {
+        dict set found [dict get $row name] $row
+    }
+    foreach {name unit} {wake_time us wake_error %} {
+        if {![dict exists $found $name max] || ![dict exists $found $name unit]
+                || [dict get $found $name unit] ne $unit} {
+            error "$limits holds no row $name with a max in $unit"
+        }
+    }
+    return [dict create ready_ns [expr {1000.0 * [dict get $found wake_time max]}] \
+        limit_pct [expr {double([dict get $found wake_error max])}]]
+}
+
+# The pd edges of a wake case: the times in ns at which the block goes to
+# sleep and is woken.  Each run starts awake, so every wake starts from a
+# sleep reached from an awake block.
+proc preamp::benches::wake_events {case} {
+    variable wake_enter_ns
+    variable wake_sleep_ns
+    variable wake_awake_ns
+    variable wake_abort_ns
+    set sleep $wake_enter_ns
+    set wake [expr {$sleep + $wake_sleep_ns}]
+    switch -- $case {
+        awake   { return {} }
+        first   { return [list $sleep $wake] }
+        second  { set later [expr {$wake + $wake_awake_ns}] }
+        aborted { set later [expr {$wake + $wake_abort_ns}] }
+        default { error "no wake case '$case'" }
+    }
+    return [list $sleep $wake $later [expr {$later + $wake_sleep_ns}]]
+}
+
+# The regular train's pulse starts, in ns after the wake command.
+proc preamp::benches::wake_train {} {
+    variable wake_first_ns
+    variable wake_spacing_ns
+    variable wake_count
+    set starts {}
+    for {set pulse 0} {$pulse < $wake_count} {incr pulse} {
+        lappend starts [expr {$wake_first_ns + $pulse * $wake_spacing_ns}]
+    }
+    return $starts
+}
+
+# The runs of a wake-up bench, in order.  A run has a code, the wake case
+# whose pd edges it follows, and its readings: a name, the wake command
+# they follow (ns) and their pulse starts after it.  Each code has an
+# awake run of the regular train, read from 0 ns, which gives the settled
+# responses.  Every wake case has a run of the train and a run of the
+# single pulse at ready.  A second wake's run first wakes as the first wake
+# does, and the first wake's train and pulse at ready are read there,
+# 4 us before its second sleep; a first wake has runs of its own only at a
+# code without a second wake.
+proc preamp::benches::wake_runs {bench} {
+    variable wake_cases
+    variable wake_codes
+    if {![dict exists $wake_cases $bench]} {
+        error "no wake-up bench '$bench'"
+    }
+    set cases [dict get $wake_cases $bench]
+    set ready [dict get [wake_limits] ready_ns]
+    set runs {}
+    foreach code $wake_codes {
+        lappend runs awake$code [list code $code case awake \
+            readings [list [list awake$code 0 [wake_train]]]]
+    }
+    foreach code $wake_codes {
+        set hosted [expr {[dict exists $cases second] && $code in [dict get $cases second]}]
+        foreach case {first second aborted} {
+            if {![dict exists $cases $case] || $code ni [dict get $cases $case]
+                    || ($case eq "first" && $hosted)} {
+                continue
+            }
+            set events [wake_events $case]
+            set train {}
+            set single {}
+            if {$case eq "second"} {
+                set first [lindex [wake_events first] end]
+                lappend train [list first$code $first [wake_train]]
+                lappend single [list first${code}_ready $first [list $ready]]
+            }
+            lappend train [list $case$code [lindex $events end] [wake_train]]
+            lappend single [list ${case}${code}_ready [lindex $events end] [list $ready]]
+            lappend runs $case$code [list code $code case $case readings $train] \
+                ${case}${code}_ready [list code $code case $case readings $single]
+        }
+    }
+    return $runs
+}
+
+# Every reading of a bench: name, run, code, wake command and pulse starts.
+proc preamp::benches::wake_readings {bench} {
+    set readings {}
+    dict for {run spec} [wake_runs $bench] {
+        foreach reading [dict get $spec readings] {
+            lassign $reading name command starts
+            lappend readings $name [list run $run code [dict get $spec code] \
+                command $command starts $starts]
+        }
+    }
+    return $readings
+}
+
+proc preamp::benches::wake_ns {value} {
+    return [format %.6g $value]n
+}
+
+proc preamp::benches::wake_run {name run} {
+    variable wake_edge_ns
+    variable wake_spacing_ns
+    variable wake_charge_fc
+    variable pulse_ns
+    variable edge_ns
+    set case [dict get $run case]
+    set code [dict get $run code]
+    set events [wake_events $case]
+
+    set pd {0 0 1n 0}
+    set high 0
+    foreach time $events {
+        set from [expr {$high ? {$vhigh} : 0}]
+        set high [expr {!$high}]
+        set to [expr {$high ? {$vhigh} : 0}]
+        lappend pd [wake_ns $time] $from [wake_ns [expr {$time + $wake_edge_ns}]] $to
+    }
+    set current [format %gu [expr {$wake_charge_fc / double($pulse_ns)}]]
+    set detector {0 0}
+    set what {}
+    set stop 0
+    foreach reading [dict get $run readings] {
+        lassign $reading reading_name command starts
+        foreach start $starts {
+            set at [expr {$command + $start}]
+            lappend detector [wake_ns $at] 0 [wake_ns [expr {$at + $edge_ns}]] $current \
+                [wake_ns [expr {$at + $pulse_ns}]] $current \
+                [wake_ns [expr {$at + $pulse_ns + $edge_ns}]] 0
+            set stop [expr {max($stop, $at + $wake_spacing_ns)}]
+        }
+        lappend what "$reading_name [llength $starts] pulse[expr {[llength $starts] > 1 ? "s" : ""}]\
+            from [wake_ns [expr {$command + [lindex $starts 0]}]]s"
+    }
+
+    set history [expr {$case eq "awake" ? "awake throughout"
+        : "pd edges at [join [lmap time $events {wake_ns $time}] {, }]"}]
+    set lines [list "" "* $name: code $code, $history; [join $what {; }]"]
+    lappend lines {*}[code_lines $code] \
+        "alter @vpd\[pwl\] = \[ [join $pd] \]" \
+        "alter @idet\[pwl\] = \[ $detector \]" \
+        "op" \
+        "let iq_$name = i(vout)" \
+        "print iq_$name" \
+        "alter iqsub dc = \$&iq_$name" \
+        "tran 1n [wake_ns $stop] 0 5n" \
+        "let nd_vdd = v(xdut.nd) - v(vdd)"
+    set sleep 0
+    foreach {down up} $events {
+        incr sleep
+        lappend lines "meas tran nd_vdd_${name}_$sleep max nd_vdd from=[wake_ns $down]\
+            to=[wake_ns [expr {$up + $wake_edge_ns}]]"
+    }
+    foreach reading [dict get $run readings] {
+        lassign $reading reading_name command starts
+        set bounds [lmap start $starts {expr {$command + $start}}]
+        lappend bounds [expr {[lindex $bounds end] + $wake_spacing_ns}]
+        set index 0
+        foreach bound $bounds {
+            lappend lines "meas tran qo_${reading_name}_$index find v(qout) at=[wake_ns $bound]"
+            incr index
+        }
+    }
+    return $lines
+}
+
+proc preamp::benches::wakeup_fields {bench} {
+    variable wake_cases
+    variable wake_charge_fc
+    variable qout_f
+    set lines {}
+    dict for {name run} [wake_runs $bench] {
+        lappend lines {*}[wake_run $name $run]
+    }
+    set cases {}
+    dict for {case codes} [dict get $wake_cases $bench] {
+        lappend cases "$case wake at code[expr {[llength $codes] > 1 ? "s" : ""}] [join $codes { and }]"
+    }
+    return [dict create BENCH $bench CASES [join $cases ", "] CHARGE $wake_charge_fc QOUT_F [format %g $qout_f] \
+        READY [format %g [expr {[dict get [wake_limits] ready_ns] / 1000.0}]] RUNS [join $lines \n]]
+}
+
+# wake_us and wake_error_pct of every case and the worst of all.  A
+# response is the output's charge over the spacing from its pulse's start
+# less the settled quiescent current times the spacing.  The deck
+# integrates the output current less the awake operating point's on qout,
+# whose capacitance is qout_f.  A response is held to the same pulse of the
+# awake run at its code, and the pulse at ready, which has no pulse before
+# it, to the awake run's first pulse.  wake_us is read on the regular train
+# alone, and the pulse at ready counts in the error only.
+proc preamp::benches::wakeup_post {folder {bench wakeup}} {
+    variable wake_codes
+    variable qout_f
+    set limits [wake_limits]
+    set limit [dict get $limits limit_pct]
+    set ready [dict get $limits ready_ns]
+    set runs [wake_runs $bench]
+    set readings [wake_readings $bench]
+
+    set names {}
+    dict for {name run} $runs {
+        lappend names iq_$name
+        for {set sleep 1} {$sleep <= [llength [wake_events [dict get $run case]]] / 2} {incr sleep} {
+            lappend names nd_vdd_${name}_$sleep
+        }
+    }
+    dict for {name reading} $readings {
+        for {set bound 0} {$bound <= [llength [dict get $reading starts]]} {incr bound} {
+            lappend names qo_${name}_$bound
+        }
+    }
+    set figures [orcalu::sim::figures [run_log $folder] $names]
+
+    set responses [dict create]
+    dict for {name reading} $readings {
+        set charges {}
+        for {set pulse 0} {$pulse < [llength [dict get $reading starts]]} {incr pulse} {
+            lappend charges [expr {$qout_f * ([dict get $figures qo_${name}_[expr {$pulse + 1}]]
+                - [dict get $figures qo_${name}_$pulse])}]
+        }
+        dict set responses $name $charges
+    }
+
+    # The first pulses of a train carry less of the tails of those before
+    # them, so the settled train is judged from its third pulse on.
+    set spreads [dict create]
+    foreach code $wake_codes {
+        set spread [orcalu::post::spread [lrange [dict get $responses awake$code] 2 end]]
+        dict set spreads $code [dict get $spread spread_pct]
+        if {[dict get $spread spread_pct] > $limit / 10.0} {
+            error "the awake run at code $code answers its pulses up to\
+                [format %.4g [dict get $spread spread_pct]] % from their mean, more than a tenth\
+                of the [format %g $limit] % limit, so it cannot read the wake"
+        }
+    }
+
+    set result {}
+    set times [dict create]
+    set errors [dict create]
+    dict for {name reading} $readings {
+        if {[string match awake* $name] || [string match *_ready $name]} {
+            continue
+        }
+        set settled [dict get $responses awake[dict get $reading code]]
+        set starts [dict get $reading starts]
+        set train [orcalu::post::errors [dict get $responses $name] $settled]
+        set settling [orcalu::post::settle $starts $train $limit]
+        if {![dict get $settling settled]} {
+            puts stderr "wakeup: $name has no pulse within [format %g $limit] % by the end of its train;\
+                wake_us_$name is given as the train's end"
+        }
+        set at_ready [lindex [orcalu::post::errors [dict get $responses ${name}_ready] \
+            [list [lindex $settled 0]]] 0]
+        set pulses [list [list $ready $at_ready]]
+        foreach start $starts error $train {
+            lappend pulses [list $start $error]
+        }
+        set worst [orcalu::post::after_ready $pulses $ready]
+        dict set times $name [expr {[dict get $settling time] / 1000.0}]
+        dict set errors $name [dict get $worst error_pct]
+        lappend result wake_us_$name [dict get $times $name] \
+            wake_error_pct_$name [dict get $errors $name] \
+            wake_ready_error_pct_$name $at_ready \
+            wake_first_error_pct_$name [lindex $train 0]
+    }
+
+    set highest [dict create]
+    foreach name $names {
+        if {[string match nd_vdd_* $name]} {
+            dict set highest $name [dict get $figures $name]
+        }
+    }
+    lappend result wake_us [lindex [orcalu::post::greatest $times] 1] \
+        wake_error_pct [lindex [orcalu::post::greatest $errors] 1] \
+        wake_nd_over_vdd_v [lindex [orcalu::post::greatest $highest] 1] \
+        wake_awake_spread_pct [lindex [orcalu::post::greatest $spreads] 1]
+    return $result
+}
+
+proc preamp::benches::wakeup_full_post {folder} {
+    return [wakeup_post $folder wakeup_full]
+}
+
+# -----------------------------------------------------------------------------
+# Matching
+# -----------------------------------------------------------------------------
+
+# The gain at codes 16 and 63, then the mirror input's rest current.  The
+# rest current is the difference of I1 and the bleed at nd, which no port
+# carries, so it is read through the code-16 group, whose 16 units mirror
+# the input's 16 at a ratio of one.  With out held at nd's voltage the
+# group's units see the input units' source, gate and drain voltages, so
+# they carry the input's current up to their own mismatch.
+proc preamp::benches::match_fields {} {
+    set lines {}
+    foreach code {16 63} {
+        lappend lines {*}[code_lines $code] "ac lin 1 100k 100k" \
+            "let gain_code$code = mag(i(vout))" "print gain_code$code"
+    }
+    lappend lines {*}[code_lines 16] "alter vout dc = 0" "alter eout gain = 1" "op" \
+        "let mirror_rest_ua = i(vout) * 1e6" "let mirror_out_v = v(out)" "let mirror_nd_v = v(xdut.nd)" \
+        "print mirror_rest_ua mirror_out_v mirror_nd_v"
+    return [dict create RUNS [join $lines \n]]
+}
+
+# -----------------------------------------------------------------------------
 # Fields and post scripts
 # -----------------------------------------------------------------------------
 
@@ -397,6 +751,10 @@ proc preamp::benches::fields {name spec {sizes {}}} {
         startup - startup_slow {
             return [dict merge [startup_fields $name] $detector]
         }
+        wakeup - wakeup_full {
+            return [dict merge [wakeup_fields $name] $detector]
+        }
+        match     { return [dict merge [match_fields] $detector] }
         default   { return {} }
     }
 }

@@ -203,3 +203,113 @@ proc orcalu::post::pick {values order} {
     }
     return $best
 }
+
+# -----------------------------------------------------------------------------
+# Wake-up
+# -----------------------------------------------------------------------------
+
+# The error in % of each response of a waking block against the settled
+# response of the same pulse.  A settled response that is not positive
+# means a swapped sense or a dead block, and gives no figure.
+proc orcalu::post::errors {responses settled} {
+    numbers responses $responses
+    numbers "settled responses" $settled
+    if {[llength $responses] != [llength $settled]} {
+        error "[llength $responses] responses but [llength $settled] settled responses"
+    }
+    set errors {}
+    foreach response $responses reference $settled {
+        if {$reference <= 0} {
+            error "a settled response of [format %.4g $reference] is not positive"
+        }
+        lappend errors [expr {100.0 * ($response - $reference) / $reference}]
+    }
+    return $errors
+}
+
+# The largest distance in % of a settled run's responses from their mean.
+# A settled block answers every pulse alike, so this is the resolution of
+# the reading.
+proc orcalu::post::spread {responses} {
+    numbers responses $responses 2
+    set mean 0.0
+    foreach response $responses {
+        set mean [expr {$mean + $response / double([llength $responses])}]
+    }
+    if {$mean <= 0} {
+        error "the settled responses average [format %.4g $mean], which is not positive"
+    }
+    set worst 0.0
+    foreach response $responses {
+        set worst [expr {max($worst, 100.0 * abs($response - $mean) / $mean)}]
+    }
+    return [dict create spread_pct $worst mean $mean]
+}
+
+# The time from the wake command to the first pulse of a regular train
+# from which every later pulse is within limit_pct of the settled response.
+# starts are the pulses' start times after the wake command, rising, and
+# errors their errors in %.  A train whose last pulse is still off has not
+# settled: the time given is then one spacing past its last pulse, and
+# settled is 0.
+proc orcalu::post::settle {starts errors limit_pct} {
+    numbers starts $starts 2
+    numbers errors $errors 2
+    numbers limit $limit_pct
+    if {[llength $starts] != [llength $errors]} {
+        error "[llength $starts] pulse starts but [llength $errors] errors"
+    }
+    if {$limit_pct <= 0} {
+        error "the limit must be positive, not $limit_pct"
+    }
+    set spacing {}
+    for {set pulse 1} {$pulse < [llength $starts]} {incr pulse} {
+        set step [expr {[lindex $starts $pulse] - [lindex $starts $pulse-1]}]
+        if {$step <= 0} {
+            error "pulse starts must rise, but [lindex $starts $pulse] follows [lindex $starts $pulse-1]"
+        }
+        if {$spacing ne "" && abs($step - $spacing) > 1e-6 * $spacing} {
+            error "a regular train is evenly spaced, but its pulses are [format %g $spacing]\
+                and [format %g $step] apart"
+        }
+        set spacing $step
+    }
+    set first [llength $starts]
+    for {set pulse [expr {[llength $starts] - 1}]} {$pulse >= 0} {incr pulse -1} {
+        if {abs([lindex $errors $pulse]) > $limit_pct} {
+            break
+        }
+        set first $pulse
+    }
+    if {$first == [llength $starts]} {
+        return [dict create time [expr {[lindex $starts end] + $spacing}] pulse $first settled 0]
+    }
+    return [dict create time [lindex $starts $first] pulse $first settled 1]
+}
+
+# The worst error of the responses from ready on, as a magnitude in %, and
+# the start of its pulse.  pulses is a list of start and error pairs; a
+# pulse that starts at ready counts.  Without a response from ready on
+# there is nothing to judge, and that is an error.
+proc orcalu::post::after_ready {pulses ready} {
+    numbers ready $ready
+    set worst ""
+    foreach pulse $pulses {
+        if {[llength $pulse] != 2} {
+            error "a pulse is a start and an error, not '$pulse'"
+        }
+        lassign $pulse start error
+        numbers "pulse start" $start
+        numbers "pulse error" $error
+        if {$start < $ready} {
+            continue
+        }
+        if {$worst eq "" || abs($error) > [lindex $worst 1]} {
+            set worst [list $start [expr {abs($error)}]]
+        }
+    }
+    if {$worst eq ""} {
+        error "no response starts at or after ready ([format %g $ready]), so the error from ready on is not known"
+    }
+    return [dict create error_pct [lindex $worst 1] at [lindex $worst 0]]
+}

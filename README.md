@@ -50,6 +50,8 @@ The make targets are listed below.
 | `make commit-views` | copies the built views over the committed ones under views/preamp |
 | `make sim BENCH=zin CORNER=tt` | one bench at one corner on the views built from the current specification (section 2.2) |
 | `make startup-slow` | the startup bench with 100 us supply ramps on the extracted layout at the five corners, which sign-off leaves out for its run time |
+| `make mc RUNS=200` | the match bench at the five corners and the supply bench at ff_cold for RUNS fixed-seed mismatch samples on the extracted layout, then their summary (section 2.4) |
+| `make crossings` | every bench of sign-off once at each crossing of signoff/crossings.toml and with 3 pF and 30 pF detectors at the five corners, on the extracted layout, then a table of every row (section 2.4) |
 | `make signoff` | `make`, then `signoff run signoff/preamp.toml` |
 | `make test` | the tables if they are stale, then every test, with the listed misses of tests/misses printed |
 | `make clean` | removes build/ |
@@ -108,9 +110,10 @@ ten digits where the plain run prints seven. The gain bench run both ways
 gave all 64 gains equal to the printed precision at the five corners, and
 `make test` repeats the comparison at tt and ss_cold.
 
-The gain, linearity, transfer and startup benches print raw measurements,
-and their post scripts compute dnl_lsb, the inl figures, the peaking figures
-and the start-up error from what the deck wrote in its run folder,
+The gain, linearity, transfer, startup and wakeup benches print raw
+measurements, and their post scripts compute dnl_lsb, the inl figures, the
+peaking figures, the start-up error and the wake figures from what the deck
+wrote in its run folder,
 ngspice's output in run.log among it. After `ngspice -b linearity.sp >
 run.log` the same figures come from
 `SIGNOFF_DIR=$PWD tclsh ../../bin/orcalu post preamp linearity`.
@@ -149,16 +152,52 @@ operating points and the cost of the step are given in doc/tables.rst.
 Lengths between those of the grid are read up to 6.6 % off, so sizing
 takes its lengths from the grid.
 
+### 2.4 Wake-up, mismatch and crossings
+
+The wakeup bench starts every run awake, sends the block to sleep and
+wakes it with the code already set, at codes 16 and 63. 160 fC pulses
+follow the wake command from 125 ns every 250 ns to 2.375 us, and one more
+run a wake holds a single pulse at 2 us, where ready is taken until the
+sequencer exists. A response is the output's charge over the 250 ns from
+its pulse's start less the awake operating point's quiescent current,
+integrated by ngspice on a capacitor of the bench, and it is held to the
+same pulse of a run that stays awake. wake_us is the time from the wake
+command to the first pulse of the train from which every later one is
+within the wake_error row's 1 %, and wake_error_pct the worst error from
+ready on, the single pulse included. Besides the first wake, the block
+wakes a second time after 4 us awake and 1 us asleep, and once after an
+aborted wake (asleep again 0.5 us after the wake command). Sign-off runs
+these two at code 63 only; `make crossings` runs them at both codes. The
+bench also prints the highest V(nd) - vdd of every sleep.
+
+The match bench reads the code-16 and code-63 gains at 100 kHz and the rest
+current of the mirror input, which no port carries: with out held at nd's
+voltage the code-16 group's units sit where the input units do and carry
+their current, up to their own mismatch. Sign-off runs it for 40
+fixed-seed samples at each corner (rows gain_spread and mc_mirror_rest),
+and the supply bench for 40 at ff_cold (row mc_idd_active). `make mc
+RUNS=N` runs N samples of both outside sign-off and prints the code-16
+gain's sigma/mean and the least rest current at each corner, and the
+supply's mean, sigma and greatest sample at ff_cold.
+
+`make crossings` runs the benches of sign-off, with the full wakeup bench,
+at the corners of signoff/crossings.toml that the specification lacks
+(supply, temperature and res and cap crossed otherwise than in the five
+corners), and at the five corners with 3 pF and 30 pF detectors, whose
+decks `orcalu views-detector` writes. A missed row there is a result, so
+the target goes on; a run that leaves a row without a value fails it. The
+table lands in build/preamp/crossings/summary.txt.
+
 ## 3 Repository
 
 The folders follow the flow, one folder a concern.
 
 | path | holds |
 |---|---|
-| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, `orcalu tables`, `table-files` and `bench-tables`, `orcalu header CORNER`, `orcalu post NAME BENCH`, `orcalu kit` and `orcalu help` |
-| lib/orcalu/ | kit facts and corner headers, the table grid, sweep and lookup, readers, netlist writer, job pool, INL, DNL and peaking, power-down check, layout primitives |
+| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, `orcalu tables`, `table-files` and `bench-tables`, `orcalu header CORNER`, `orcalu post NAME BENCH`, `orcalu views-detector`, `orcalu mc`, `orcalu crossing-corners` and `orcalu crossings` for `make mc` and `make crossings`, `orcalu kit` and `orcalu help` |
+| lib/orcalu/ | kit facts and corner headers, the table grid, sweep and lookup, readers, netlist writer, job pool, INL, DNL, peaking and wake settling, power-down check, layout primitives, the summaries of `make mc` and `make crossings` |
 | blocks/preamp/ | specification, sizing, schematic writer, bench templates and layout generator |
 | views/preamp/ | the committed schematic and bench decks, generated |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configuration, the locked limits, the pending list and the crossings of `make crossings` |
 | tests/ | tcltest files, their own cases, fixtures from elsewhere, and the planted faults |
 | doc/ | the design review and the description of the device tables |
