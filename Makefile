@@ -74,13 +74,16 @@ startup-slow: $(GDS)
 	signoff sim signoff/$(BLOCK).toml startup -D startup=startup_slow
 
 # fixed-seed mismatch outside sign-off, on the extracted layout: the match
-# bench at every corner and the supply bench at ff_cold, RUNS samples each
+# bench at every corner and the supply bench at ff_cold, RUNS samples each.
+# A missed row is a result, so signoff's exit is not taken; a sample that
+# printed no figure fails the summary.
 RUNS ?= 200
 MC   := $(BUILD)/mc
 mc: $(VIEWS) $(GDS)
 	rm -rf $(MC)
-	signoff sim signoff/$(BLOCK).toml match --samples $(RUNS) -D views=$(BUILD)/views --out $(MC)/match
-	signoff sim signoff/$(BLOCK).toml supply --samples $(RUNS) --corner ff_cold -D views=$(BUILD)/views --out $(MC)/supply
+	signoff sim signoff/$(BLOCK).toml match --samples $(RUNS) -D views=$(BUILD)/views --out $(MC)/match || true
+	signoff sim signoff/$(BLOCK).toml supply --samples $(RUNS) --corner ff_cold -D views=$(BUILD)/views \
+	    --out $(MC)/supply || true
 	$(ORCALU) mc $(MC) $(RUNS) > $(MC)/summary.txt
 	@cat $(MC)/summary.txt
 

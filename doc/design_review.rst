@@ -7,13 +7,15 @@ Design review of the charge preamplifier
 
 Each finding below names the case that fails without its fix, how severe it
 is, the fix or the reason there is none yet, and the test or run that covers
-it. DR1 to DR12 come from the review of the plan and DR13 from the review
-of the mirror-input change. Figures marked "sign-off" are from
+it. DR1 to DR12 come from the review of the plan and DR13 to DR17 from the
+review of the mirror-input change. Figures marked "sign-off" are from
 ``signoff run signoff/preamp.toml`` of commit 5d077b2 on the layout
 extracted with wire resistance (parasitics "rc") at the five corners
 (build/signoff/preamp/spec/values.csv), and figures marked "sign-off, c"
 from the run of commit e4eefd2 on the layout extracted with capacitance
-only. Figures marked "schematic run" are from ngspice runs of
+only. Figures marked "bench run" are from ``signoff sim`` of the wakeup,
+match and supply benches of commit 2ad3501 on the layout extracted with
+wire resistance, which sign-off repeats with the same seeds. Figures marked "schematic run" are from ngspice runs of
 views/preamp/preamp.spice with the headers of lib/orcalu/kit.tcl, which no
 bench repeats yet.
 
@@ -65,9 +67,16 @@ bench repeats yet.
      - tt, release from code 0 to 16: 81 fC land on nd and a pulse at the
        release loses 36 %.
      - blocks sign-off
-     - The switches join each group to the driven line pg. The wakeup bench
-       is not written yet.
-     - preamp:spec:wake_time and wake_error are pending.
+     - The switches join each group to the driven line pg, and the code is
+       set at the wake command, so the block has no release. The wakeup
+       bench's pulses fall 125 ns + k 250 ns after the wake command. The
+       release of DR5's case, and its pulses 0 to 40 ns after it, is not
+       run, as no circuit here releases a code.
+     - wakeup bench at codes 16 and 63 (bench run: the first pulse, 125 ns
+       after the wake command, reads 609 to 995 % of a response low at
+       code 63, as the output's rest current is not yet up, and code 63 is
+       within 1 % from 1.375 us at ff_cold to 2.125 us at ss_cold).
+       preamp:spec:wake_time and wake_error are pending.
    * - DR6
      - The kit's library has no section for ss or ff with high or low res
        and cap; ``.lib ss`` alone gives 325 instead of 370 Ohm/sq.
@@ -105,10 +114,10 @@ bench repeats yet.
    * - DR10
      - A 2 um by 1 um unit gives a code-16 spread of 2.05 %.
      - degrades margin
-     - Units of 8 um², each its own instance in schematic and layout. The
-       match bench is not written.
-     - the gain_spread stretch row is printed as not measured in every
-       sign-off run.
+     - Units of 8 um², each its own instance in schematic and layout.
+     - match bench, 40 fixed-seed samples at tt (bench run: sigma/mean of
+       the code-16 gain 1.13 %, stretch row gain_spread met);
+       ``make mc RUNS=200`` (section 8).
    * - DR11
      - One run for each device, corner, L and VSB is 440 runs.
      - degrades the CI budget
@@ -141,6 +150,39 @@ bench repeats yet.
        standing, at the five corners (sign-off: 6.74 to 11.74 dB at code 16
        and 9.02 to 11.60 dB at code 63, worst at ff_cold).
        preamp:spec:peaking and peaking_code63 are pending.
+   * - DR14
+     - Code 63 at ff_cold: any error of I1 less the bleed reaches the supply
+       1 + 63/16 times, and 40 mismatch samples of an earlier schematic
+       gave a worst of 96.9 uA, 2.3 sigma from the 100 uA row.
+     - degrades margin
+     - None in this block; the input stage's change is the next issue's.
+     - own row mc_idd_active, the supply bench over 40 fixed-seed samples
+       at ff_cold (bench run: mean 91.7 uA, sigma 5.34 uA, worst 101.6 uA
+       in sample 22, two samples above 100 uA). preamp:spec:mc_idd_active
+       is pending.
+   * - DR15
+     - With a coupling capacitor from nd to pg, pd high carries pg's step
+       onto nd, which sat at 2.2 V through the sleep; a bench that starts
+       from a DC operating point never shows it.
+     - degrades margin (device reliability)
+     - The block has no coupling capacitor yet, so no nd switch either.
+       Every run of the wakeup bench starts awake and goes to sleep before
+       each wake, and the bench prints the highest V(nd) - vdd of every
+       sleep.
+     - wakeup bench (bench run: wake_nd_over_vdd_v at most -0.152 V, at
+       ff_hot; nd stays below the supply in every sleep).
+   * - DR17
+     - A wakeup bench with second and aborted wakes at both codes took
+       about 78 s a corner on the schematic, beyond its share of CI.
+     - breaks the flow
+     - The sign-off form runs the second and aborted wakes at code 63
+       only, hosts the first wake's readings in the second wake's runs,
+       and integrates the charge on a bench capacitor; ``make crossings``
+       runs the full form.
+     - bench run on the layout extracted with wire resistance: the
+       sign-off form took 307 to 353 s a corner (39 us simulated), the
+       schematic 14 s at tt. The full form took 669 to 868 s a crossing in
+       ``make crossings`` (section 9), on a machine shared with another run.
 
 2 Findings of this work
 =======================
@@ -183,7 +225,8 @@ and drawn.
      - A 392 fF MIM capacitor on the core's high-impedance node and a
        start-up kill device driven from that node. Schematic runs settle
        within 1 us at the five corners, also from a supply ramp.
-     - preamp:spec:wake_time is pending until the wakeup bench exists.
+     - wakeup bench at the five corners (bench run: code 16 within 1 % from
+       0.875 to 1.375 us); startup bench.
    * - F4
      - pd high: the power-down clamps of the bias core fought the core's own
        devices, so the DC-path check could not decide two core nets.
@@ -207,8 +250,9 @@ and drawn.
        four times the area. A rest-point mismatch run of 200 fixed seeds
        (1 to 200) on the schematic, made while sizing, then gave a mean less
        4 sigma of 2.23, 2.57 and 1.76 uA at tt, ff_cold and ff_hot.
-     - No committed bench repeats that run yet; the gain_spread stretch row
-       and release1:monte_carlo_make.
+     - own row mc_mirror_rest over 40 samples at every corner;
+       ``make mc RUNS=200`` repeats the 200 seeds on the extracted layout
+       (section 8).
    * - F7
      - First-cut sizing (build/preamp/predicted.txt) gives Rout2·C2 of
        23.3 ns against Zin·Cin of 0.87 ns, so the plan's stability rule
@@ -297,12 +341,17 @@ below with what was run.
        peaking_code63.
    * - 2
      - The sequencer has no defined return to power-down.
-     - Not built yet. The rule is in the pending row release2:sequencer.
+     - The sequencer is not built yet (release2:sequencer holds the rule).
+       The wakeup bench runs a second wake, after 4 us awake and 1 us
+       asleep, and an aborted wake, asleep again 0.5 us after the wake
+       command, each from a sleep reached from the awake block (bench
+       run: both as slow as the first wake at code 63, 1.375 to 2.125 us).
    * - 3
      - The wakeup bench can miss the slowest release, at code 63.
-     - Held in a schematic run: at code 63 a 160 fC response 0.5 us after
-       the release is still far off, and within 0.1 % after 1 us. Listed
-       under preamp:spec:wake_time.
+     - The block has no release; the code is set at the wake command. The
+       wakeup bench runs code 63 in every wake case, and code 63 is the
+       slower (bench run: 2.125 us at ss_cold against 1.375 us at code 16).
+       Listed under preamp:spec:wake_time.
    * - 4
      - Gain is checked only with out at 0.9 V.
      - Fixed. The gain bench also runs codes 16 and 63 with out at 0.6 V
@@ -336,10 +385,12 @@ are not part of the project.
        off by +1.8 % (tt), +3.3 % (ss_cold) and -32 % (ss_hot). Code 16
        holds.
      - blocks sign-off
-     - No fix yet. An earlier release or a switched pull-down on pg after
-       each release would serve; neither is simulated.
-     - preamp:spec:wake_time and wake_error are pending, with the code-63
-       run in their reasons.
+     - The code is set at the wake command, so no release follows the
+       wake. Code 63 still settles last: after extraction it is within 1 %
+       from 2.125 us at ss_cold, and its single pulse at ready reads
+       1.56 % low at ss_hot.
+     - wakeup bench at code 63, every wake case (bench run);
+       preamp:spec:wake_time and wake_error are pending.
    * - M2
      - 4800 fC: pg slews 1.2 to 3 mV/ns, MF cuts off, nd falls to within
        5 to 8 mV of in, M1 leaves saturation for 54 to 151 ns and the mirror
@@ -369,7 +420,9 @@ are not part of the project.
        0.47 uA at ff_cold and 0.52 uA at ff_hot (400 seeds).
      - degrades margin
      - Fixed as F6.
-     - F6.
+     - own row mc_mirror_rest, at least 1 uA in each of 40 fixed-seed
+       samples of the match bench at every corner (bench run at tt: least
+       3.26 uA); ``make mc RUNS=200`` (section 8).
    * - M5
      - Code 63: the supply is highest at ff_cold (82.1 uA), not at ff_hot
        (60.9 uA) where the plan budgets it.
@@ -565,3 +618,156 @@ tests/tables.test.
      - tests/tables.test 2.9 and 3.12 (one worker, 77 fingers a deck),
        tests/pool.test 2.16.
 
+
+8 Wake-up and matching benches
+==============================
+
+The cases below failed while the wakeup and match benches were built. The
+figures are from hand runs of the extracted layout at tt (commit c7992fe's
+layout, the charge read over four 250 ns windows of an awake train at
+code 63) and from the bench runs named in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - W1
+     - A measure's integral of the output current over 250 ns moved by
+       0.4 % between maximum steps of 5 and 2 ns and by 3 % at 20 ns. The
+       output carries 4 to 23 uA at rest, whose charge over the window is
+       up to seven times the 630 fC response at code 63, and the
+       simulator holds that current only to its relative tolerance.
+     - degrades the check
+     - The deck integrates the output current less the awake operating
+       point's on a 1 nF capacitor of the bench; the same windows then
+       agreed within 0.1 % at steps of 2, 5 and 20 ns.
+     - the post script fails when the awake run's pulses from the third on
+       differ by more than a tenth of the 1 % limit (bench run: at most
+       0.063 %, ss_hot); tests/post.test 9.10, tests/benches.test 6.x.
+   * - W2
+     - The first pulse of a train, which has no tail of a pulse before it,
+       reads 3 % below the later ones at tt and 7.8 % above them at ss_hot,
+       code 63 (an undershoot tail running past 250 ns).
+     - degrades the check
+     - Each train pulse is held to the same pulse of the awake run, and
+       the single pulse at ready to the awake run's first pulse, which is
+       alone as it is.
+     - tests/post.test 9.5.
+   * - W3
+     - ss_hot, code 63: the train's pulses at 1.875 and 2.125 us read
+       +0.57 and +0.33 %, within the row, while a single pulse at ready
+       (2 us) reads -1.56 %.
+     - blocks sign-off
+     - None here: the bench measures, and the wake boost of the mirror
+       input is the next issue's. The single pulse at ready is kept,
+       because the train's windows straddle ready.
+     - wakeup bench (bench run); preamp:spec:wake_error and its second and
+       aborted rows are pending.
+   * - W4
+     - The supply's mismatch at ff_cold is larger after extraction than
+       DR14 found on the schematic: sigma 5.34 uA against 4.0 uA, and 2 of
+       40 samples above 100 uA.
+     - degrades margin
+     - None in this block (DR14).
+     - own row mc_idd_active; preamp:spec:mc_idd_active is pending.
+
+The Monte Carlo of ``make mc RUNS=200`` (seeds 1 to 200, on the layout
+extracted with wire resistance, commit 2ad3501) gave the figures below. The
+code-16 gain spread meets the stretch row at every corner, and sample 119
+holds the least rest current of the mirror input at each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 22 22
+
+   * - corner
+     - code-16 gain, mean
+     - code-16 gain, sigma/mean
+     - least rest current
+     - sample
+   * - tt
+     - 1.01191
+     - 1.215 %
+     - 3.052 uA
+     - 119
+   * - ss_cold
+     - 1.01391
+     - 1.483 %
+     - 3.898 uA
+     - 119
+   * - ss_hot
+     - 0.99727
+     - 1.181 %
+     - 2.497 uA
+     - 119
+   * - ff_cold
+     - 1.02053
+     - 1.485 %
+     - 3.915 uA
+     - 119
+   * - ff_hot
+     - 0.99893
+     - 1.279 %
+     - 2.529 uA
+     - 119
+
+The supply at ff_cold and code 63 had a mean of 91.48 uA and a sigma of
+4.87 uA over the same 200 seeds, and 7 samples exceeded the 100 uA row,
+the highest at 108.57 uA (sample 185).
+
+9 Crossings
+===========
+
+``make crossings`` of commit 2ad3501 ran every bench of sign-off, with the
+second and aborted wakes at both codes, on the layout extracted with wire
+resistance at the nine crossings of signoff/crossings.toml and at the five
+corners with 3 pF and 30 pF detectors. It took 65 minutes and 302 minutes
+of CPU on 8 cores, sharing them for 37 minutes with ``make mc RUNS=200``.
+The table gives each row that a crossing misses, with its worst figure.
+Peaking misses at every crossing, as at the five corners (DR13).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 22 38
+
+   * - row
+     - worst
+     - where
+     - state
+   * - zin_1mhz
+     - 241.0 Ohm
+     - ss, -40 C, res and cap low, 1.71 V
+     - Missed there only (74 Ohm at 1.89 V). On the schematic of commit
+       fe5890a the same crossing gave 155.6 Ohm; wire resistance adds the
+       rest. Kept as a case in ``make crossings``; no pending row, as the
+       locked list holds none for it.
+   * - idd_active
+     - 103.5 uA
+     - ss, -40 C, res and cap low, 1.89 V (100.8 uA at 1.71 V)
+     - crossing:idd_active_ss_cold_rlow is pending.
+   * - wake_time and its second and aborted rows
+     - 2.375 us
+     - ss_hot with the 30 pF detector
+     - Also 2.125 us at ss_cold with 3 pF and 30 pF and at ss_hot with
+       3 pF. Every crossing of the supply, temperature and res and cap
+       with the 10 pF detector wakes by 1.875 us (ss_hot_rlow,
+       ff_hot_rhigh, tt_lv). Pending with the five corners' rows.
+   * - wake_error and its second and aborted rows
+     - 3.23 %
+     - ss_hot with the 30 pF detector
+     - 1.43 % at ss_hot with 3 pF, the pulse at ready in both. Pending with
+       the five corners' rows.
+   * - peaking and peaking_code63
+     - 23.5 and 25.3 dB
+     - ff_hot with the 30 pF detector
+     - 8.2 and 9.5 dB at worst with 3 pF; pending (DR13).
+
+The rows met with the least margin at a crossing are the charge INL with
+the 30 pF detector (1.92 % at ff_hot, out at 1.2 V, against 2 %) and the
+code-63 gain at out 1.2 V (3.881 at ss, 85 C, res and cap low, against
+3.741). build/preamp/crossings/summary.txt holds the whole table.

@@ -173,9 +173,10 @@ bench also prints the highest V(nd) - vdd of every sleep.
 The match bench reads the code-16 and code-63 gains at 100 kHz and the rest
 current of the mirror input, which no port carries: with out held at nd's
 voltage the code-16 group's units sit where the input units do and carry
-their current, up to their own mismatch. Sign-off runs it for 40
-fixed-seed samples at each corner (rows gain_spread and mc_mirror_rest),
-and the supply bench for 40 at ff_cold (row mc_idd_active). `make mc
+their current, up to their own mismatch. Sign-off holds the row
+gain_spread over 40 fixed-seed samples of it at tt and mc_mirror_rest over
+40 at each corner, and mc_idd_active over 40 samples of the supply bench at
+ff_cold. `make mc
 RUNS=N` runs N samples of both outside sign-off and prints the code-16
 gain's sigma/mean and the least rest current at each corner, and the
 supply's mean, sigma and greatest sample at ff_cold.
