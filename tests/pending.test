@@ -71,9 +71,9 @@ proc lock_verdict {pending_text} {
 # Rows
 # -----------------------------------------------------------------------------
 
-test pending-1.1 {the stretch row that is not measured yet stands on the pending list} -body {
+test pending-1.1 {the stretch row gain_spread, measured by the match bench and met, has left the list} -body {
     dict exists [rows $pending] stretch:gain_spread
-} -result 1
+} -result 0
 
 test pending-1.2 {of the draw of seed 20261222 only the survivor no row catches stands on the list} -body {
     set rows [rows $pending]
