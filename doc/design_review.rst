@@ -13,9 +13,10 @@ review of the mirror-input change. Figures marked "sign-off" are from
 extracted with wire resistance (parasitics "rc") at the five corners
 (build/signoff/preamp/spec/values.csv), and figures marked "sign-off, c"
 from the run of commit e4eefd2 on the layout extracted with capacitance
-only. Figures marked "bench run" are from ``signoff sim`` of the wakeup,
-match and supply benches of commit 2ad3501 on the layout extracted with
-wire resistance, which sign-off repeats with the same seeds. Figures marked "schematic run" are from ngspice runs of
+only. Figures marked "bench run" are from the sign-off run of commit
+d6cd6d0 in CI, on the layout extracted with wire resistance, and its
+wakeup bench's per-case figures from ``orcalu post preamp wakeup`` on that
+run's folders. Figures marked "schematic run" are from ngspice runs of
 views/preamp/preamp.spice with the headers of lib/orcalu/kit.tcl, which no
 bench repeats yet.
 
@@ -180,7 +181,7 @@ bench repeats yet.
        and integrates the charge on a bench capacitor; ``make crossings``
        runs the full form.
      - bench run on the layout extracted with wire resistance: the
-       sign-off form took 307 to 353 s a corner (39 us simulated), the
+       sign-off form took 311 to 341 s a corner (39 us simulated), the
        schematic 14 s at tt. The full form took 669 to 868 s a crossing in
        ``make crossings`` (section 9), on a machine shared with another run.
 
@@ -421,8 +422,8 @@ are not part of the project.
      - degrades margin
      - Fixed as F6.
      - own row mc_mirror_rest, at least 1 uA in each of 40 fixed-seed
-       samples of the match bench at every corner (bench run at tt: least
-       3.26 uA); ``make mc RUNS=200`` (section 8).
+       samples of the match bench at every corner (bench run: least
+       2.64 uA, ss_hot, sample 6); ``make mc RUNS=200`` (section 8).
    * - M5
      - Code 63: the supply is highest at ff_cold (82.1 uA), not at ff_hot
        (60.9 uA) where the plan budgets it.
@@ -660,8 +661,8 @@ code 63) and from the bench runs named in section 1.
      - tests/post.test 9.5.
    * - W3
      - ss_hot, code 63: the train's pulses at 1.875 and 2.125 us read
-       +0.57 and +0.33 %, within the row, while a single pulse at ready
-       (2 us) reads -1.56 %.
+       +0.56 to +0.61 % and +0.33 to +0.34 %, within the row, while a
+       single pulse at ready (2 us) reads -1.56 to -1.57 %.
      - blocks sign-off
      - None here: the bench measures, and the wake boost of the mirror
        input is the next issue's. The single pulse at ready is kept,
