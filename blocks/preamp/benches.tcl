@@ -11,9 +11,6 @@ namespace eval preamp::benches {
     # benches written from another bench's template
     variable templates {startup_slow startup wakeup_full wakeup}
 
-    # the project's root, for the limits file
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-
     # linearity: 10 ns pulses with 1 ns edges, one every spacing_ns.  The
     # output must be back within settle of a pulse's ideal current before
     # the next pulse, or the charges are not apart.
@@ -416,8 +413,7 @@ proc preamp::benches::startup_slow_post {folder} {
 # row's limit stands for ready until the sequencer gives one, and a
 # response is settled within the wake_error row's limit.
 proc preamp::benches::wake_limits {} {
-    variable root
-    set limits [file join $root signoff preamp.limits.toml]
+    set limits [file join $orcalu::root signoff preamp.limits.toml]
     set found [dict create]
     foreach row [dict get [orcalu::spec::read $limits] spec] {
         dict set found [dict get $row name] $row
