@@ -101,7 +101,7 @@ crossings: $(VIEWS) $(GDS)
 	$(CROSS_SIM) --corner $$($(ORCALU) crossing-corners) -D views=$(BUILD)/views --out $(CROSS)/ranges || true
 	for pf in $(DETECTORS); do \
 	    $(ORCALU) views-detector $(BLOCK) $$pf $(CROSS)/views_$${pf}pf || exit 1; \
-	    $(CROSS_SIM) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -D views=$(CROSS)/views_$${pf}pf \
+	    $(CROSS_SIM) --corner $$($(ORCALU) limit-corners) -D views=$(CROSS)/views_$${pf}pf \
 	        --out $(CROSS)/detector_$${pf}pf || true; \
 	done
 	$(ORCALU) crossings $(CROSS) "$(CROSS_BENCH)" > $(CROSS)/summary.txt

@@ -343,6 +343,10 @@ test trial-6.9.5 {orcalu crossings on a folder without its runs fails} -body {
     list $status [string match "orcalu: *no_crossings holds no detector_*pf run" $errors]
 } -result {1 1}
 
+test trial-6.9.7 {orcalu limit-corners lists the specification's five corners} -body {
+    streams $root tclsh bin/orcalu limit-corners
+} -result {0 tt,ss_cold,ss_hot,ff_cold,ff_hot {}}
+
 test trial-6.9.6 {orcalu crossing-corners lists the corners that the specification lacks} -body {
     lassign [streams $root tclsh bin/orcalu crossing-corners] status output errors
     list $status [lindex [split $output ,] 0] [expr {"tt" in [split $output ,]}]

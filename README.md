@@ -195,7 +195,7 @@ The folders follow the flow, one folder a concern.
 
 | path | holds |
 |---|---|
-| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, `orcalu tables`, `table-files` and `bench-tables`, `orcalu header CORNER`, `orcalu post NAME BENCH`, `orcalu views-detector`, `orcalu mc`, `orcalu crossing-corners` and `orcalu crossings` for `make mc` and `make crossings`, `orcalu kit` and `orcalu help` |
+| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, `orcalu tables`, `table-files` and `bench-tables`, `orcalu header CORNER`, `orcalu post NAME BENCH`, `orcalu views-detector`, `orcalu mc`, `orcalu limit-corners`, `orcalu crossing-corners` and `orcalu crossings` for `make mc` and `make crossings`, `orcalu kit` and `orcalu help` |
 | lib/orcalu/ | kit facts and corner headers, the table grid, sweep and lookup, readers, netlist writer, job pool, INL, DNL, peaking and wake settling, power-down check, layout primitives, the summaries of `make mc` and `make crossings` |
 | blocks/preamp/ | specification, sizing, schematic writer, bench templates and layout generator |
 | views/preamp/ | the committed schematic and bench decks, generated |
