@@ -60,42 +60,46 @@ $(GDS): $(SIZES) blocks/$(BLOCK)/layout.tcl lib/orcalu/layout.tcl lib/orcalu/siz
 commit-views: $(VIEWS)
 	$(ORCALU) commit $(BLOCK)
 
+# signoff takes every core unless told otherwise, so ORCALU_WORKERS caps
+# its runs as it caps the tests' pool
+JOBS := $(if $(ORCALU_WORKERS),-j $(ORCALU_WORKERS))
+
 # one bench at one corner on the schematic and decks built from the
 # current specification, which may differ from the committed views
 BENCH  ?= zin
 CORNER ?= tt
 sim: $(VIEWS)
-	signoff sim signoff/$(BLOCK).toml $(BENCH) --corner $(CORNER) --schematic -D views=$(BUILD)/views
+	signoff sim signoff/$(BLOCK).toml $(BENCH) $(JOBS) --corner $(CORNER) --schematic -D views=$(BUILD)/views
 
 # the startup bench with 100 us supply ramps, on the extracted layout at
 # the five corners; the two ramps take over 60 s a corner, so sign-off
 # runs the 1 us ramps only
 startup-slow: $(GDS)
-	signoff sim signoff/$(BLOCK).toml startup -D startup=startup_slow
+	signoff sim signoff/$(BLOCK).toml startup $(JOBS) -D startup=startup_slow
 
 # fixed-seed mismatch outside sign-off, on the extracted layout: the match
 # bench at every corner and the supply bench at ff_cold, RUNS samples each.
-# A missed row is a result, so signoff's exit is not taken; a sample that
-# printed no figure fails the summary.
+# A missed row is a result, so signoff's exit is not taken, but a run that
+# wrote no table fails.
 RUNS ?= 200
 MC   := $(BUILD)/mc
 mc: $(VIEWS) $(GDS)
 	rm -rf $(MC)
-	signoff sim signoff/$(BLOCK).toml match --samples $(RUNS) -D views=$(BUILD)/views --out $(MC)/match || true
-	signoff sim signoff/$(BLOCK).toml supply --samples $(RUNS) --corner ff_cold -D views=$(BUILD)/views \
-	    --out $(MC)/supply || true
-	$(ORCALU) mc $(MC) $(RUNS) > $(MC)/summary.txt
-	@cat $(MC)/summary.txt
+	signoff sim signoff/$(BLOCK).toml match --samples $(RUNS) $(JOBS) -D views=$(BUILD)/views \
+	    --out $(MC)/match || true
+	signoff sim signoff/$(BLOCK).toml supply --samples $(RUNS) --corner ff_cold $(JOBS) \
+	    -D views=$(BUILD)/views --out $(MC)/supply || true
+	cat $(MC)/match/spec/table.md $(MC)/supply/spec/table.md
 
 # every bench of sign-off once at each crossing of signoff/crossings.toml,
 # and with other detectors at the five corners, on the extracted layout and
 # outside sign-off, with the second and aborted wakes at both codes.  A
-# missed row is a result, so signoff's exit is not taken; a run that wrote
-# no value fails the table.
+# missed row is a result, so signoff's exit is not taken, but a run that
+# wrote no table fails.
 CROSS        := $(BUILD)/crossings
 CROSS_BENCH  := zin gain supply linearity transfer startup wakeup
 DETECTORS    := 3 30
-CROSS_SIM    := signoff sim signoff/crossings.toml $(CROSS_BENCH) --samples 0 -D wakeup=wakeup_full
+CROSS_SIM    := signoff sim signoff/crossings.toml $(CROSS_BENCH) --samples 0 $(JOBS) -D wakeup=wakeup_full
 crossings: $(VIEWS) $(GDS)
 	rm -rf $(CROSS)
 	$(CROSS_SIM) --corner $$($(ORCALU) crossing-corners) -D views=$(BUILD)/views --out $(CROSS)/ranges || true
@@ -104,14 +108,15 @@ crossings: $(VIEWS) $(GDS)
 	    $(CROSS_SIM) --corner $$($(ORCALU) limit-corners) -D views=$(CROSS)/views_$${pf}pf \
 	        --out $(CROSS)/detector_$${pf}pf || true; \
 	done
-	$(ORCALU) crossings $(CROSS) "$(CROSS_BENCH)" > $(CROSS)/summary.txt
-	@cat $(CROSS)/summary.txt
+	for run in ranges $(addprefix detector_,$(addsuffix pf,$(DETECTORS))); do \
+	    echo; echo "$$run"; cat $(CROSS)/$$run/spec/table.md || exit 1; \
+	done
 
 test: tables
 	tclsh tests/all.tcl
 
 signoff: all
-	signoff run signoff/$(BLOCK).toml
+	signoff run signoff/$(BLOCK).toml $(JOBS)
 
 clean:
 	rm -rf build

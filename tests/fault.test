@@ -1,5 +1,5 @@
 # =============================================================================
-# fault.test   planted faults and flat extraction
+# fault.test   planted faults
 # =============================================================================
 
 package require tcltest
@@ -13,17 +13,10 @@ set patch [file join $root tests faults short_mirror_gate.patch]
 
 source [file join $root tests project.tcl]
 
-proc extracted {folder} {
-    exec tclsh [file join $folder bin orcalu] layout preamp
-    return [orcalu::extract::spice [file join $folder build preamp preamp.gds] preamp \
-        [file join $folder build extract]]
-}
-
 # -----------------------------------------------------------------------------
 # Planted fault
 # -----------------------------------------------------------------------------
 
-set good  [sized_project [file join $runs good]]
 set fault [sized_project [file join $runs fault]]
 
 test fault-1.1 {the short_mirror_gate patch says it is a deliberate test bug} -body {
@@ -36,16 +29,6 @@ test fault-1.1 {the short_mirror_gate patch says it is a deliberate test bug} -b
 test fault-1.2 {the short_mirror_gate patch applies to a copy} -body {
     exec patch -p1 -d $fault -i $patch
 } -match glob -result "*patching file blocks/preamp/layout.tcl*"
-
-test fault-1.3 {the patched layout extracts with one net fewer, gl0 joined to out} -body {
-    set good_text [extracted $good]
-    set fault_text [extracted $fault]
-    expr {[llength [orcalu::extract::nets $good_text]] - [llength [orcalu::extract::nets $fault_text]]}
-} -result 1
-
-test fault-1.4 {the patched layout keeps every device of the good one} -body {
-    expr {[regexp -all -line {^X} $good_text] == [regexp -all -line {^X} $fault_text]}
-} -result 1
 
 # -----------------------------------------------------------------------------
 # Planted circuit faults
@@ -106,25 +89,5 @@ test fault-3.3 {the no_regulator copy has no DC path with pd high} -body {
     lassign $unregulated folder text
     exec [info nameofexecutable] [file join $folder bin orcalu] dcpath preamp
 } -result "orcalu: no DC path from vdd to vss with pd high in preamp"
-
-# -----------------------------------------------------------------------------
-# Extraction helper
-# -----------------------------------------------------------------------------
-
-test fault-2.1 {a missing GDS fails} -body {
-    orcalu::extract::spice [file join $runs nothing.gds] preamp [file join $runs missing]
-} -returnCodes error -match glob -result "*nothing.gds is missing*"
-
-test fault-2.2 {a netlist without devices fails} -body {
-    orcalu::extract::nets "* empty\n.end\n"
-} -returnCodes error -match glob -result "*holds no device*"
-
-test fault-2.3 {a device line without its model fails} -body {
-    orcalu::extract::nets "X0 a\n"
-} -returnCodes error -match glob -result "*cannot read device line*"
-
-test fault-2.4 {nets of a small netlist, each counted once} -body {
-    orcalu::extract::nets "X0 a b c d sky130_fd_pr__nfet_01v8 w=2 l=1\nX1 c e sky130_fd_pr__cap_mim_m3_1 l=2 w=2\n"
-} -result {a b c d e}
 
 cleanupTests

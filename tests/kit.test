@@ -220,8 +220,7 @@ test kit-3.1 {the header of ss_cold takes ss fets and high res and cap} -body {
     parameters_fet_ss.spice parameters_res_high.spice parameters_cap_high.spice \
     models_global.spice models_fet.spice models_bjt.spice models_diodes.spice \
     models_resistors.spice models_capacitors.spice ss.spice specialized_cells.spice \
-    res_high__cap_high.spice res_high__cap_high__lin.spice \
-    sky130_fd_pr__model__res.model.spice] 1 1]
+    res_high__cap_high.spice res_high__cap_high__lin.spice] 1 1]
 
 test kit-3.1.0 {the header's solver options are signoff's} -body {
     set text [slurp [file join $root signoff preamp.toml]]

@@ -194,6 +194,32 @@ test size-5.6 {a resistor segment just under the kit's least length fails} -body
     drawn res 0.35 0.495
 } -returnCodes error -match glob -result "sizing stops: resistor part needs segments of 0.495 um*"
 
+test size-5.7 {a transistor with the tables' finger width is drawn} -body {
+    drawn nfet 2.0 1
+} -result drawn
+
+test size-5.8 {a transistor with fingers just narrower than the tables' fails} -body {
+    drawn pfet 1.995 1
+} -returnCodes error -result "sizing stops: part is drawn with fingers of 1.995 um, but the device\
+    tables hold fingers of 2 um; only the switches, start-up and logic (core_sw, mpd, switch_n,\
+    switch_p, su_pull, su_kill, su_start, sw_min_n, sw_min_p, logic_n, logic_p) may use other widths"
+
+test size-5.9 {a transistor with fingers just wider than the tables' fails} -body {
+    drawn nfet 2.005 1
+} -returnCodes error -match glob -result "sizing stops: part is drawn with fingers of 2.005 um, but*"
+
+test size-5.10 {a logic device of 0.42 um fingers is drawn} -body {
+    preamp::size::drawn [dict create logic_n [dict create kind nfet w 0.42 l 0.15 nf 1]]
+    return drawn
+} -result drawn
+
+test size-5.11 {the default sizes hold the tables' finger width outside the switches and logic} -body {
+    set sizes [dict get [preamp::size::run [targets default $default]] sizes]
+    lsort [dict keys [dict filter $sizes script {name device} {
+        expr {[dict get $device kind] in {nfet pfet} && [dict get $device w] != 2}
+    }]]
+} -result {logic_n logic_p su_pull su_start sw_min_n sw_min_p}
+
 # -----------------------------------------------------------------------------
 # Sizing stops
 # -----------------------------------------------------------------------------

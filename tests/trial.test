@@ -86,12 +86,16 @@ test trial-1.1 {make builds the default specification} -body {
 
 test trial-1.2 {make ends with the predicted figures beside their limits} -body {
     set lines [split [string trim $made_output] \n]
-    set table [lrange $lines end-11 end]
-    list [string match "predicted figures of the preamplifier at tt*" [lindex $table 0]] \
+    set table [lrange $lines end-13 end]
+    list [lindex $table 0] \
         [llength [lsearch -all -regexp $table {^(zin_1mhz_ohm|gain_code16|idd_active_ua) .* row }]] \
         [llength [lsearch -all -regexp $table {^margin_\w+_v .* headroom$}]] \
-        [lindex $lines end]
-} -result {1 3 4 {The other predicted figures are in build/preamp/predicted.txt.}}
+        [lrange $lines end-2 end]
+} -result [list "predicted figures of the preamplifier at tt beside the specification's limits,\
+    first-cut estimates" 3 4 [list \
+    "The figures are first-cut estimates at tt alone, from fixed device constants, and can be" \
+    "off at tt as well. The rows must hold at all five corners, and only signoff run judges them." \
+    "The other predicted figures are in build/preamp/predicted.txt."]]
 
 test trial-1.3 {the table's margins are the limits less the predicted figures} -body {
     set predicted [dict create]
@@ -248,6 +252,20 @@ test trial-4.5 {make sim runs a bench on the views of a changed specification} -
         [regexp {gain tt: .*gain_code16=} $output] [string match "*Not a sign-off. Schematic*" $output]
 } -result {0 1 1 1}
 
+test trial-4.6 {make sim, mc and crossings hand ORCALU_WORKERS to signoff as its core count} -body {
+    set lines {}
+    foreach target {sim mc crossings} {
+        lassign [run $sized env ORCALU_WORKERS=3 make --no-print-directory -n $target] status output
+        lappend lines [llength [regexp -all -inline -line {^\s*signoff sim .* -j 3 .*$} $output]]
+    }
+    set lines
+} -result {1 2 2}
+
+test trial-4.7 {without ORCALU_WORKERS make sim lets signoff choose} -body {
+    lassign [run $sized env -u ORCALU_WORKERS make --no-print-directory -n sim] status output
+    list $status [regexp -- { -j } $output]
+} -result {0 0}
+
 # -----------------------------------------------------------------------------
 # Corner header for plain ngspice runs
 # -----------------------------------------------------------------------------
@@ -261,29 +279,45 @@ test trial-5.1 {orcalu header prints the .spiceinit lines and the corner header}
 
 test trial-5.2 {orcalu header of an unknown corner fails in one line} -body {
     orcalu $root header nocorner
-} -result {1 {orcalu: */signoff/preamp.limits.toml has no corner 'nocorner' (corners: tt, ss_cold, ss_hot, ff_cold, ff_hot)}} \
+} -result {1 {orcalu: unknown corner 'nocorner'; the specification and signoff/crossings.toml name tt, ss_cold, ss_hot, ff_cold, ff_hot, ss_cold_rlow, *, tt_hv}} \
     -match glob
 
-test trial-5.3 {a bench run by hand as the README gives it prints its figures} -body {
+test trial-5.2.1 {orcalu header prints a crossing of make crossings} -body {
+    lassign [orcalu $root header ss_cold_rlow] status output
+    list $status [regexp -all -line {^\* corner ss_cold_rlow: ss fets, res low, cap low, kit sky130A$} $output] \
+        [regexp -all -line {^\.param vdd=1\.71$} $output] [regexp -all -line {^\.temp -40$} $output]
+} -result {0 1 1 1}
+
+# The corner's rescap file includes the kit's fixed-width resistor names
+# itself, so the header must not read them again.
+test trial-5.3 {a bench run by hand as the README gives it prints its figures and no warning} -body {
     lassign [hand_run [file join $runs hand] tt zin] status output
     set zin [dict get [orcalu::sim::figures $output zin_1mhz_ohm] zin_1mhz_ohm]
-    list $status [expr {$zin > 20 && $zin < 200}]
-} -result {0 1}
+    list $status [expr {$zin > 20 && $zin < 200}] [regexp -all -nocase -line {warning|redefin} $output]
+} -result {0 1 0}
 
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 
-set verbs {{size NAME} {views NAME} {commit NAME} {layout NAME} {dcpath NAME}
-           {header CORNER} {post NAME BENCH} kit help}
+set verbs {{size NAME} {views NAME} {views-detector NAME PF FOLDER} {commit NAME} {layout NAME}
+           {dcpath NAME} tables table-files bench-tables {rows FOLDER SPEC} {header CORNER}
+           {post NAME BENCH} crossing-corners limit-corners kit help}
 
+# Two spaces at least part a command's arguments from its text, the
+# longest command too.
 test trial-6.1 {orcalu help lists every command on one line each} -body {
     lassign [streams $root tclsh bin/orcalu help] status output errors
     set lines [split $output \n]
-    list $status $errors [lmap verb $verbs {
+    list $status $errors [llength $lines] [lsort -unique [lmap verb $verbs {
         llength [lsearch -all -regexp $lines "^\\s+[string map {{ } {\s+}} $verb]\\s{2,}\\S"]
-    }]
-} -result {0 {} {1 1 1 1 1 1 1 1 1}}
+    }]]
+} -result {0 {} 17 1}
+
+# The reader is gone before orcalu writes, so every write meets a closed pipe.
+test trial-6.1.1 {orcalu help into a pipe closed early ends quietly} -body {
+    streams $root sh -c "(sleep 0.3; tclsh bin/orcalu help) | true"
+} -result {0 {} {}}
 
 foreach {number option} {2 -h 3 --help} {
     test trial-6.$number "orcalu $option is orcalu help" -body {
@@ -315,15 +349,6 @@ foreach {line usage} {
     } -result [list 2 {} "orcalu: wrong number of arguments for $command, use: $usage"]
 }
 
-test trial-6.9.1 {orcalu mc refuses fewer than two samples} -body {
-    streams $root tclsh bin/orcalu mc build/preamp/mc 1
-} -result {1 {} {orcalu: RUNS must be a whole number of 2 or more, not '1'}}
-
-test trial-6.9.2 {orcalu mc on a folder that make mc did not fill fails} -body {
-    lassign [streams $root tclsh bin/orcalu mc [file join $runs no_mc] 3] status output errors
-    list $status $output [string match "orcalu: *no_mc/match/spec/match is missing; the match bench was not run" $errors]
-} -result {1 {} 1}
-
 test trial-6.9.3 {orcalu views-detector refuses a detector that is not a positive number} -body {
     streams $root tclsh bin/orcalu views-detector preamp -3 [file join $runs det]
 } -result {1 {} {orcalu: the detector capacitance must be a positive number of pF, not '-3'}}
@@ -337,11 +362,6 @@ test trial-6.9.4 {a 3 pF detector reaches the decks of views-detector, the schem
     list [regexp -all -line {^cdet in 0 3p$} $wake] [string match "* 3 pF detector" [lindex [split $wake \n] 0]] \
         [string equal [lrange [split $schematic \n] 3 end] [lrange [split $committed \n] 3 end]]
 } -result {1 1 1}
-
-test trial-6.9.5 {orcalu crossings on a folder without its runs fails} -body {
-    lassign [streams $root tclsh bin/orcalu crossings [file join $runs no_crossings] "zin"] status output errors
-    list $status [string match "orcalu: *no_crossings holds no detector_*pf run" $errors]
-} -result {1 1}
 
 test trial-6.9.7 {orcalu limit-corners lists the specification's five corners} -body {
     streams $root tclsh bin/orcalu limit-corners
@@ -417,6 +437,25 @@ test trial-7.5 {make without PDK_ROOT stops at the kit before sizing} -body {
     set lines [split $output \n]
     list [expr {$status != 0}] [lrange $lines 0 1] [file exists [file join $bare build]]
 } -result [list 1 [list {tclsh bin/orcalu kit} "orcalu: PDK_ROOT is not set; $kit_hint"] 0]
+
+# A scratch copy whose limits file names a kit that is not on this machine.
+set nokit [copy_project [file join $runs nokit]]
+set limits [file join $nokit signoff preamp.limits.toml]
+set text [slurp $limits]
+set channel [open $limits w]
+puts -nonewline $channel [regsub -line {^kit\s*=.*$} $text {kit  = "nokit"}]
+close $channel
+set nokit_refusal "orcalu: $limits names the kit 'nokit', which is not on this machine;\
+    the kits here: sky130 (\$PDK_ROOT/sky130A)"
+
+test trial-7.7 {make refuses a kit that is not on this machine before it builds anything} -body {
+    lassign [run $nokit make --no-print-directory] status output
+    list [expr {$status != 0}] [lrange [split $output \n] 0 1] [file exists [file join $nokit build]]
+} -result [list 1 [list {tclsh bin/orcalu kit} $nokit_refusal] 0]
+
+test trial-7.8 {orcalu header and tables refuse the kit as well} -body {
+    list [streams $nokit tclsh bin/orcalu header tt] [streams $nokit tclsh bin/orcalu tables]
+} -result [list [list 1 {} $nokit_refusal] [list 1 {} $nokit_refusal]]
 
 test trial-7.6 {make checks the kit first and leaves built sizes as they are} -body {
     lassign [run $project make --no-print-directory] status output

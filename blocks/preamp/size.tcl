@@ -8,7 +8,7 @@
 # EKV interpolation gm/ID = 2 / (n Ut (1 + sqrt(1 + 4 IC))).
 
 namespace eval preamp::size {
-    variable finger 2.0
+    variable finger [expr {double([dict get $orcalu::grid::settings finger_width])}]
     variable ut     0.02585
 
     # -------------------------------------------------------------------------
@@ -48,6 +48,14 @@ namespace eval preamp::size {
     # res_high_po, and a MIM no wider than a layout row
     variable mim_side {2.0 70.0}
     variable res_min_l 0.5
+
+    # Switches, start-up and logic have no figure read from a table, so
+    # they alone may use fingers of another width than the tables hold.
+    variable untabled {
+        core_sw mpd switch_n switch_p
+        su_pull su_kill su_start
+        sw_min_n sw_min_p logic_n logic_p
+    }
 
     # predicted figures held against rows of the limits file
     variable rows {
@@ -340,13 +348,24 @@ proc preamp::size::main {spec_file limits_file build} {
 # Gates
 # -----------------------------------------------------------------------------
 
-# Every derived device must be one the layout can draw.
+# Every derived device must be one the layout can draw, and every
+# transistor but the switches and logic one the tables describe.
 proc preamp::size::drawn {sizes} {
     variable mim_side
     variable res_min_l
+    variable finger
+    variable untabled
     lassign $mim_side least most
     dict for {name device} $sizes {
         switch -- [dict get $device kind] {
+            nfet - pfet {
+                set width [dict get $device w]
+                if {$name ni $untabled && abs($width - $finger) > 1e-9} {
+                    error "sizing stops: $name is drawn with fingers of $width um, but the device\
+                        tables hold fingers of [format %g $finger] um; only the switches, start-up and\
+                        logic ([join $untabled {, }]) may use other widths"
+                }
+            }
             cap {
                 foreach side {w l} {
                     set value [dict get $device $side]
@@ -411,7 +430,8 @@ proc preamp::size::margins {predicted limits_file} {
 
 proc preamp::size::format_margins {table} {
     set lines [list \
-        "predicted figures of the preamplifier at tt beside the specification's limits" \
+        "predicted figures of the preamplifier at tt beside the specification's limits,\
+            first-cut estimates" \
         "" \
         [format "%-24s %10s  %-20s %10s  %s" figure predicted limit margin source]]
     foreach row $table {
@@ -420,6 +440,9 @@ proc preamp::size::format_margins {table} {
             lappend lines [format "%-24s %10.4g  %-20s %10.4g  %s" $name $value $limit $margin $source]
         }
     }
-    lappend lines "" "The other predicted figures are in build/preamp/predicted.txt."
+    lappend lines "" \
+        "The figures are first-cut estimates at tt alone, from fixed device constants, and can be" \
+        "off at tt as well. The rows must hold at all five corners, and only signoff run judges them." \
+        "The other predicted figures are in build/preamp/predicted.txt."
     return [join $lines \n]
 }

@@ -3,6 +3,11 @@
 # =============================================================================
 
 namespace eval orcalu::kit {
+    # kit names of the limits file and their folders under PDK_ROOT
+    variable kits {
+        sky130  sky130A
+    }
+
     variable devices {
         nfet  sky130_fd_pr__nfet_01v8
         pfet  sky130_fd_pr__pfet_01v8
@@ -25,10 +30,6 @@ namespace eval orcalu::kit {
         models_resistors.spice
         models_capacitors.spice
     }
-
-    # the fixed-width resistor names that Magic extracts, which no corner
-    # section of the kit reads
-    variable extracted_names ../rescap/sky130_fd_pr__model__res.model.spice
 
     # the solver of signoff's decks (the [spice] options of signoff/preamp.toml)
     variable solver {klu}
@@ -54,6 +55,23 @@ proc orcalu::kit::root {} {
         error "PDK_ROOT is empty"
     }
     return $::env(PDK_ROOT)
+}
+
+# The kit folder of the kit that a limits file names.  A kit this tool has
+# no folder for is refused before any of its files is looked for.
+proc orcalu::kit::named {limits} {
+    variable kits
+    set spec [orcalu::spec::read $limits]
+    if {![dict exists $spec kit]} {
+        error "$limits names no kit"
+    }
+    set name [dict get $spec kit]
+    if {![dict exists $kits $name]} {
+        set known [lmap {kit folder} $kits {string cat "$kit (\$PDK_ROOT/$folder)"}]
+        error "$limits names the kit '$name', which is not on this machine; the kits here:\
+            [join $known {, }]"
+    }
+    return [dict get $kits $name]
 }
 
 proc orcalu::kit::continuous {{kit sky130A}} {
@@ -100,7 +118,6 @@ proc orcalu::kit::header {corner args} {
     variable rescap_files
     variable rescap_spellings
     variable models
-    variable extracted_names
     variable switches
     variable solver
 
@@ -135,8 +152,7 @@ proc orcalu::kit::header {corner args} {
         ../corners/$fets.spice \
         ../corners/$fets/specialized_cells.spice \
         ../rescap/$rescap.spice \
-        ../rescap/${rescap}__lin.spice \
-        $extracted_names
+        ../rescap/${rescap}__lin.spice
 
     set lines [list "* corner [dict get $corner name]: $process fets, res $res, cap $cap, kit $kit"]
     set params "mc_mm_switch=[expr {[dict get $options mismatch] ? 1 : 0}]"

@@ -9,13 +9,15 @@ regulated-cascode input and a 6-bit binary current mirror.
 ## 1 Requirements
 
 The tools below must be on the PATH, with `PDK_ROOT` naming the folder that
-holds the sky130A kit (its models and Magic files are read from
-`$PDK_ROOT/sky130A/libs.tech`). `tclsh bin/orcalu kit` checks the kit, and
-`make` runs that check before anything else.
+holds the kit that signoff/preamp.limits.toml names. That kit is sky130,
+whose models and Magic files are read from `$PDK_ROOT/sky130A/libs.tech`,
+and it is the only kit the tool knows. `tclsh bin/orcalu kit` checks the
+kit and refuses one that is not on the machine, and `make` runs that check
+before anything else.
 
 | tool | used for |
 |---|---|
-| tclsh 8.6 with tcllib | the tool itself and its tests (tcltest) |
+| tclsh 8.6 and its tcltest | the tool itself and its tests |
 | ngspice 45 | the device tables and the corner runs of the tests |
 | Magic 8.3 | layout generation and extraction |
 | netgen | LVS inside `signoff` |
@@ -24,7 +26,11 @@ holds the sky130A kit (its models and Magic files are read from
 
 `signoff` is the project's sign-off. A block counts as signed off only when
 the last line of `signoff run signoff/preamp.toml` reads SIGNOFF PASS. Rows
-that are not met yet stand in signoff/pending, which CI prints. The tools the
+that are not met yet stand in signoff/pending, which CI prints. CI
+(.ci/run) builds the tables, runs `make test`, `make` and `signoff run` on a
+fresh clone, and prints each step's wall and CPU time and the CPU-minutes
+of the whole run and of `signoff run`, from which its time on a machine
+with fewer cores can be read. The tools the
 plan names for later releases (xschem, OpenVAF, Verilator and Icarus) are
 also on this machine.
 
@@ -37,6 +43,11 @@ Two commands cover the project:
 
 `make` writes everything under build/ and ends with a table of the
 predicted figures at tt beside the specification's limits and their margins.
+These are first-cut estimates from fixed device constants at tt alone, and
+the table says so. They can be off at tt as well (a specification with
+`i1_ua 55.0` is predicted at 94.8 uA of supply and draws 104.6 uA at tt in
+`make sim BENCH=supply` on its schematic), and only `signoff run` judges
+the rows at every corner.
 The make targets are listed below.
 
 | target | does |
@@ -50,15 +61,16 @@ The make targets are listed below.
 | `make commit-views` | copies the built views over the committed ones under views/preamp |
 | `make sim BENCH=zin CORNER=tt` | one bench at one corner on the views built from the current specification (section 2.2) |
 | `make startup-slow` | the startup bench with 100 us supply ramps on the extracted layout at the five corners, which sign-off leaves out for its run time |
-| `make mc RUNS=200` | the match bench at the five corners and the supply bench at ff_cold for RUNS fixed-seed mismatch samples on the extracted layout, then their summary (section 2.4) |
-| `make crossings` | every bench of sign-off once at each crossing of signoff/crossings.toml and with 3 pF and 30 pF detectors at the five corners, on the extracted layout, then a table of every row (section 2.4) |
+| `make mc RUNS=200` | the match bench at the five corners and the supply bench at ff_cold for RUNS fixed-seed mismatch samples on the extracted layout, then signoff's tables of them (section 2.4) |
+| `make crossings` | every bench of sign-off once at each crossing of signoff/crossings.toml and with 3 pF and 30 pF detectors at the five corners, on the extracted layout, then signoff's tables of them (section 2.4) |
 | `make signoff` | `make`, then `signoff run signoff/preamp.toml` |
 | `make test` | the tables if they are stale, then every test, with the listed misses of tests/misses printed |
 | `make clean` | removes build/ |
 
 The tests run their ngspice jobs in a pool of one worker a core, each in its
 own run folder with one thread. `ORCALU_WORKERS=N` caps the pool at N
-workers.
+workers, and `make sim`, `startup-slow`, `mc`, `crossings` and `signoff`
+pass it to signoff as `-j N`. Without it signoff takes every core.
 
 The targets of the preamplifier are in blocks/preamp/spec.tcl. Sizing refuses
 an unknown or missing key, a key without its value or with an extra word
@@ -69,7 +81,9 @@ headroom margin is negative or a predicted figure breaks a row of
 signoff/preamp.limits.toml. The number of input units (16) and of bits (6)
 are fixed by the drawn mirror, so spec.tcl may only repeat them. A refused
 input or a failed step prints one line and exits 1, and `ORCALU_DEBUG=1`
-adds the Tcl trace. `tclsh bin/orcalu help` lists the tool's commands.
+adds the Tcl trace. A command line that names no known command or gives a
+command the wrong number of arguments prints one line and exits 2.
+`tclsh bin/orcalu help` lists the tool's commands.
 
 The layout is drawn by Magic in build/preamp/layout.new, and its cells,
 preamp.gds and layout.log are moved into build/preamp only when the run ends
@@ -83,10 +97,15 @@ One bench runs at one corner on the committed schematic with
 
     signoff sim signoff/preamp.toml zin --corner tt --schematic
 
-which prints every figure of the bench and the row it is held to. For a
-plain ngspice run, `tclsh bin/orcalu header CORNER` prints the corner's model
-header, headed by the .spiceinit lines that ngspice 45 needs to read the
-kit's models. Without `ngbehavior=hsa` ngspice stops on the models, but with
+which prints the bench's figures at each corner and the rows they are held
+to. A bench that prints many figures (gain and linearity print over a
+hundred) is cut after about thirty with "and N more", and every figure
+stands in run.log of the run folder that the last line names
+(build/signoff/preamp.sim.gain/spec/gain/tt/run.log for the gain bench at
+tt). For a plain ngspice run, `tclsh bin/orcalu header CORNER` prints the
+model header of a corner of the specification or a crossing of
+signoff/crossings.toml, headed by the .spiceinit lines that ngspice 45
+needs to read the kit's models. Without `ngbehavior=hsa` ngspice stops on the models, but with
 `ng_nomodcheck` alone it runs on and gives wrong figures without a warning:
 the zin bench at tt then prints 64.0 Ohm instead of 69.3 Ohm. The committed
 bench decks hold neither models nor the netlist, so both are included after
@@ -103,10 +122,8 @@ the deck's title line:
 
 The header reads the files of the kit's library section for the corner's
 transistors, with the corner's res and cap files in place of the nominal
-ones, and sets the KLU solver, as signoff's decks do. It adds one file that
-those decks lack, the kit's fixed-width res_high_po names that Magic
-extracts, which no schematic device uses. signoff's .spiceinit also prints
-ten digits where the plain run prints seven. The gain bench run both ways
+ones, and sets the KLU solver, as signoff's decks do. signoff's .spiceinit
+prints ten digits where the plain run prints seven. The gain bench run both ways
 gave all 64 gains equal to the printed precision at the five corners, and
 `make test` repeats the comparison at tt and ss_cold.
 
@@ -176,18 +193,23 @@ voltage the code-16 group's units sit where the input units do and carry
 their current, up to their own mismatch. Sign-off holds the row
 gain_spread over 40 fixed-seed samples of it at tt and mc_mirror_rest over
 40 at each corner, and mc_idd_active over 40 samples of the supply bench at
-ff_cold. `make mc
-RUNS=N` runs N samples of both outside sign-off and prints the code-16
-gain's sigma/mean and the least rest current at each corner, and the
-supply's mean, sigma and greatest sample at ff_cold.
+ff_cold. `make mc RUNS=N` runs N samples of both outside sign-off with
+`signoff sim`, which prints the least and greatest value and the sigma of
+each figure at each corner, and then prints signoff's table of the rows
+from build/preamp/mc/match/spec/table.md and supply/spec/table.md. Every
+sample's value stands in values.csv beside each table.
 
 `make crossings` runs the benches of sign-off, with the full wakeup bench,
 at the corners of signoff/crossings.toml that the specification lacks
 (supply, temperature and res and cap crossed otherwise than in the five
 corners), and at the five corners with 3 pF and 30 pF detectors, whose
 decks `orcalu views-detector` writes. A missed row there is a result, so
-the target goes on; a run that leaves a row without a value fails it. The
-table lands in build/preamp/crossings/summary.txt.
+the target goes on past signoff's exit, but a run that writes no table
+fails it. The target ends by printing signoff's table of each run, which
+stands in spec/table.md under build/preamp/crossings/ranges and
+detector_3pf and detector_30pf, with every value in values.csv beside it.
+`tclsh bin/orcalu header CORNER` takes a crossing's name as well, so a
+crossing can be run by hand.
 
 ## 3 Repository
 
@@ -195,8 +217,8 @@ The folders follow the flow, one folder a concern.
 
 | path | holds |
 |---|---|
-| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, `orcalu tables`, `table-files` and `bench-tables`, `orcalu header CORNER`, `orcalu post NAME BENCH`, `orcalu views-detector`, `orcalu mc`, `orcalu limit-corners`, `orcalu crossing-corners` and `orcalu crossings` for `make mc` and `make crossings`, `orcalu kit` and `orcalu help` |
-| lib/orcalu/ | kit facts and corner headers, the table grid, sweep and lookup, readers, netlist writer, job pool, INL, DNL, peaking and wake settling, power-down check, layout primitives, the summaries of `make mc` and `make crossings` |
+| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, `orcalu tables`, `table-files` and `bench-tables`, `orcalu header CORNER`, `orcalu post NAME BENCH`, `orcalu views-detector`, `orcalu limit-corners` and `orcalu crossing-corners` for `make crossings`, `orcalu kit` and `orcalu help` |
+| lib/orcalu/ | kit facts and corner headers, the table grid, sweep and lookup, readers, netlist writer, job pool, INL, DNL, peaking and wake settling, power-down check, layout primitives |
 | blocks/preamp/ | specification, sizing, schematic writer, bench templates and layout generator |
 | views/preamp/ | the committed schematic and bench decks, generated |
 | signoff/ | the sign-off configuration, the locked limits, the pending list and the crossings of `make crossings` |
