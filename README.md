@@ -79,7 +79,11 @@ that the generators can draw (the ranges are listed in
 blocks/preamp/size.tcl). It also stops, writing no sizes, when a predicted
 headroom margin is negative or a predicted figure breaks a row of
 signoff/preamp.limits.toml. The number of input units (16) and of bits (6)
-are fixed by the drawn mirror, so spec.tcl may only repeat them. A refused
+are fixed by the drawn mirror, so spec.tcl may only repeat them. The device
+tables hold one finger width (2 um), so sizing stops on a transistor drawn
+with other fingers, naming the tables' width. Only the switches, the
+start-up devices and the logic, which no figure reads from a table, may use
+other widths, and size.tcl lists them. A refused
 input or a failed step prints one line and exits 1, and `ORCALU_DEBUG=1`
 adds the Tcl trace. A command line that names no known command or gives a
 command the wrong number of arguments prints one line and exits 2.
