@@ -260,6 +260,40 @@ test kit-3.4 {a kit named nokit fails and is named} -body {
     orcalu::kit::header $tt kit nokit
 } -returnCodes error -match glob -result "kit nokit has no continuous models*"
 
+# Limits files that name another kit, or none, beside the project's own.
+proc limits_with_kit {name line} {
+    global runs limits
+    file mkdir $runs
+    set path [file join $runs $name.toml]
+    set text [regsub -line {^kit\s*=.*$} [slurp $limits] $line]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test kit-3.4.1 {the specification's kit sky130 is read from the folder sky130A} -body {
+    orcalu::kit::named $limits
+} -result sky130A
+
+test kit-3.4.2 {a limits file naming the kit nokit is refused with the kits known here} -body {
+    set path [limits_with_kit nokit {kit = "nokit"}]
+    orcalu::kit::named $path
+} -returnCodes error -result "[file join $runs nokit.toml] names the kit 'nokit', which is not on\
+    this machine; the kits here: sky130 (\$PDK_ROOT/sky130A)"
+
+test kit-3.4.3 {a limits file naming no kit is refused} -body {
+    orcalu::kit::named [limits_with_kit kitless {}]
+} -returnCodes error -result "[file join $runs kitless.toml] names no kit"
+
+test kit-3.4.4 {a kit's folder name is not a kit name of the limits file} -body {
+    orcalu::kit::named [limits_with_kit folder {kit = "sky130A"}]
+} -returnCodes error -match glob -result "*names the kit 'sky130A', which is not on this machine*"
+
+test kit-3.4.5 {a missing limits file fails} -body {
+    orcalu::kit::named [file join $runs nothing.toml]
+} -returnCodes error -match glob -result "limits file *nothing.toml is missing or unreadable"
+
 foreach {number key value} {
     1 process xx
     2 process sss
