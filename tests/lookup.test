@@ -376,6 +376,77 @@ test lookup-6.22 {the default folder is build/tables} -body {
 } -result 1
 
 # -----------------------------------------------------------------------------
+# Known devices and corners
+# -----------------------------------------------------------------------------
+
+proc with_limits {path script} {
+    set saved $orcalu::lookup::limits
+    set orcalu::lookup::limits $path
+    try {
+        uplevel 1 $script
+    } finally {
+        set orcalu::lookup::limits $saved
+    }
+}
+
+proc limits_file {name corners} {
+    set lines {}
+    foreach corner $corners {
+        lappend lines {[[corner]]} "name = \"$corner\"" {process = "tt"} {vdd = 1.8} {temp = 27}
+    }
+    set path [file join $::runs $name.toml]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+test lookup-8.1 {an unknown device is named and the grid's devices listed} -body {
+    orcalu::lookup::table nfet ss_cold $runs
+} -returnCodes error -result {unknown device 'nfet' (devices: nfet_01v8, pfet_01v8)}
+
+test lookup-8.2 {a lookup by an unknown device names it} -body {
+    orcalu::lookup nfet tt ID L 0.5 VDS 1 VGS 0.4
+} -returnCodes error -result {unknown device 'nfet' (devices: nfet_01v8, pfet_01v8)}
+
+test lookup-8.3 {a device of the kit without a table is unknown} -body {
+    orcalu::lookup::table sky130_fd_pr__nfet_g5v0d10v5 tt $runs
+} -returnCodes error -result {unknown device 'sky130_fd_pr__nfet_g5v0d10v5' (devices: nfet_01v8, pfet_01v8)}
+
+test lookup-8.4 {an unknown corner is named and the specification's corners listed} -body {
+    orcalu::lookup::table nfet_01v8 typical $runs
+} -returnCodes error -result {unknown corner 'typical' (corners of preamp.limits.toml:\
+    tt, ss_cold, ss_hot, ff_cold, ff_hot)}
+
+test lookup-8.5 {a known device and corner without a table ask for make tables} -body {
+    orcalu::lookup::table sky130_fd_pr__pfet_01v8 ss_cold $runs
+} -returnCodes error -result "[file join $runs pfet_01v8 ss_cold.tsv] is missing,\
+    run make tables to build it"
+
+test lookup-8.6 {the corners follow the limits file when it changes} -body {
+    set path [limits_file corners {tt}]
+    with_limits $path {
+        catch {orcalu::lookup::table nfet_01v8 ss_cold $runs} first
+        limits_file corners {tt ss_cold}
+        catch {orcalu::lookup::table nfet_01v8 ss_cold $runs} second
+    }
+    list $first $second
+} -result [list {unknown corner 'ss_cold' (corners of corners.toml: tt)} \
+    "[file join $runs nfet_01v8 ss_cold.tsv] is missing, run make tables to build it"]
+
+test lookup-8.7 {a missing limits file fails} -body {
+    with_limits [file join $runs absent.toml] {
+        orcalu::lookup::table nfet_01v8 tt $runs
+    }
+} -returnCodes error -result "limits file [file join $runs absent.toml] is missing or unreadable"
+
+test lookup-8.8 {a garbled limits file fails} -body {
+    with_limits [case spec_garbled_line.toml] {
+        orcalu::lookup::table nfet_01v8 tt $runs
+    }
+} -returnCodes error -result "[case spec_garbled_line.toml]:8: cannot read 'vdd       1.80'"
+
+# -----------------------------------------------------------------------------
 # Quantity and point names
 # -----------------------------------------------------------------------------
 

@@ -4,6 +4,7 @@
 
 namespace eval orcalu::lookup {
     variable default_folder [file join $orcalu::root build tables]
+    variable limits         [file join $orcalu::root signoff preamp.limits.toml]
     variable prefix         sky130_fd_pr__
     variable columns        $orcalu::tables::columns
     variable required       {device corner finger_width l vsb vds vgs}
@@ -24,6 +25,9 @@ namespace eval orcalu::lookup {
     # a field is a plain decimal number, so an integer with a leading zero,
     # which expr reads as octal, is refused
     variable number {[-+]?(?:(?:0|[1-9][0-9]*)(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
+    # corner names of each limits file read, with its stamp, by path
+    variable known_corners [dict create]
 
     # handle of each opened table by normalized path
     variable handles [dict create]
@@ -54,11 +58,43 @@ proc orcalu::lookup::table {device corner {folder ""}} {
     if {$folder eq ""} {
         set folder $default_folder
     }
+    known $device $corner
     set path [file join $folder [short $device] $corner.tsv]
     if {![file exists $path]} {
         error "$path is missing, run make tables to build it"
     }
     return [open $path $device $corner]
+}
+
+# The devices are those of the grid and the corners those of the limits
+# file, so that a misspelt name is not sent to `make tables`, which would
+# never build it.
+proc orcalu::lookup::known {device corner} {
+    variable limits
+    set devices [lmap name [dict get $orcalu::grid::settings devices] {short $name}]
+    if {[short $device] ni $devices} {
+        error "unknown device '$device' (devices: [join $devices {, }])"
+    }
+    set corners [corner_names $limits]
+    if {$corner ni $corners} {
+        error "unknown corner '$corner' (corners of [file tail $limits]: [join $corners {, }])"
+    }
+}
+
+# Reading the limits file takes about 30 lookups' time, so its corner
+# names are kept until the file changes.
+proc orcalu::lookup::corner_names {path} {
+    variable known_corners
+    set key [file normalize $path]
+    if {[file isfile $key]} {
+        set stamp [list [file mtime $key] [file size $key]]
+        if {[dict exists $known_corners $key] && [dict get $known_corners $key stamp] eq $stamp} {
+            return [dict get $known_corners $key names]
+        }
+    }
+    set names [lmap corner [orcalu::spec::corners $path] {dict get $corner name}]
+    dict set known_corners $key [dict create stamp $stamp names $names]
+    return $names
 }
 
 # A table is read once and then served from memory until its file changes.
