@@ -34,12 +34,12 @@ set tiny {lengths {0.15 1} vgs {0 1.8 0.6} vds {0.1 1.7 0.8} vsb {0 0.45}}
 # Grid
 # -----------------------------------------------------------------------------
 
-test tables-1.1 {the grid holds 73 gate, 24 drain and 7 body voltages and 11 lengths} -body {
+test tables-1.1 {the grid holds 73 gate, 24 drain and 7 body voltages and 33 lengths} -body {
     set grid [orcalu::tables::grid]
     list [llength [orcalu::tables::axis vgs [dict get $grid vgs]]] \
         [llength [orcalu::tables::axis vds [dict get $grid vds]]] \
         [llength [dict get $grid vsb]] [llength [dict get $grid lengths]]
-} -result {73 24 7 11}
+} -result {73 24 7 33}
 
 test tables-1.2 {a sweep whose step does not divide its range fails} -body {
     orcalu::tables::axis vgs {0 1.8 0.07}
@@ -70,7 +70,7 @@ test tables-1.8 {lengths are split so that every worker gets three runs} -body {
     lmap workers {1 2 8 16 1000} {
         lmap group [orcalu::tables::groups $lengths 10 $workers] {llength $group}
     }
-} -result {11 11 {4 4 3} {3 2 2 2 2} {1 1 1 1 1 1 1 1 1 1 1}}
+} -result [list 33 33 {11 11 11} {7 7 7 6 6} [lrepeat 33 1]]
 
 test tables-1.9 {groups keep every length once and in order} -body {
     set lengths [dict get [orcalu::tables::grid] lengths]
@@ -105,6 +105,10 @@ test tables-1.15 {an axis of one value gets a map of two points and a sweep of o
 test tables-1.16 {the reference refuses a sweep of segments} -body {
     orcalu::tables::sweep_command nfet_01v8 {vgs {0 1.8 0.025} vds {{0.05 0.6 0.05} {0.7 1.8 0.1}}}
 } -returnCodes error -match glob -result {the reference sweeps vds in one step*}
+
+test tables-1.17 {lengths written over several lines come back as one line} -body {
+    dict get [orcalu::tables::grid [list lengths "0.15 0.18\n        0.25   1\n"]] lengths
+} -result {0.15 0.18 0.25 1}
 
 # -----------------------------------------------------------------------------
 # Sweep output
@@ -340,7 +344,7 @@ test tables-3.12 {one worker sweeps every length and body voltage in one deck a 
     }
     set deck [slurp [file join $folder runs nfet_01v8-tt-0 deck.sp]]
     list [dict get $result runs] [regexp -all -line {^x\S+ d g 0 } $deck] [dict get $result points]
-} -result [list 10 77 [expr {10 * 77 * 3 * 3}]]
+} -result [list 10 231 [expr {10 * 231 * 3 * 3}]]
 
 # -----------------------------------------------------------------------------
 # Make
@@ -476,6 +480,18 @@ foreach corner {tt ss_cold} {
         test tables-5.3-$device-$corner "$device at $corner between two lengths: id and gm\
                 within 2 %, gds within 10 %, Cgg within 10 % of the AC run" -body {
             misses $device $corner lengths 0.02
+        } -result {}
+
+        test tables-5.8-$device-$corner "$device at $corner at 0.21 um, between two lengths\
+                below the 0.25 um bin edge: id and gm within 2 %, gds within 10 %, Cgg within\
+                10 % of the AC run" -body {
+            misses $device $corner short 0.02
+        } -result {}
+
+        test tables-5.9-$device-$corner "$device at $corner at 0.29 um, between two lengths\
+                above the 0.25 um bin edge: id and gm within 2 %, gds within 10 %, Cgg within\
+                10 % of the AC run" -body {
+            misses $device $corner above_edge 0.02
         } -result {}
     }
 }

@@ -25,15 +25,24 @@ namespace eval orcalu::tables {
     # points against a direct operating point: on the grid, between grid
     # points in every voltage, between two lengths as well, and between grid
     # points where the drain step is coarse
+    #
+    # The short and above_edge points sit between two lengths where the
+    # length study found the largest errors of the first grid.  The nfet is
+    # read there on the voltage grid in moderate inversion, which leaves
+    # only the length axis to interpolate.
     variable probes {
-        nfet_01v8 grid     {L 0.15 VGS 0.8    VDS 0.9   VSB 0}
-        nfet_01v8 between  {L 0.5  VGS 0.9125 VDS 0.625 VSB 0.525}
-        nfet_01v8 lengths  {L 0.42 VGS 0.9125 VDS 0.625 VSB 0.525}
-        pfet_01v8 grid     {L 0.5  VGS 0.9    VDS 0.9   VSB 0}
-        pfet_01v8 between  {L 1    VGS 0.9125 VDS 0.625 VSB 0.525}
-        pfet_01v8 lengths  {L 0.42 VGS 0.9125 VDS 0.625 VSB 0.525}
-        nfet_01v8 coarse   {L 0.5  VGS 1.2125 VDS 0.95  VSB 0.225}
-        pfet_01v8 coarse   {L 1    VGS 1.2125 VDS 0.95  VSB 0.225}
+        nfet_01v8 grid        {L 0.15 VGS 0.8    VDS 0.9   VSB 0}
+        nfet_01v8 between     {L 0.5  VGS 0.9125 VDS 0.625 VSB 0.525}
+        nfet_01v8 lengths     {L 0.42 VGS 0.9125 VDS 0.625 VSB 0.525}
+        pfet_01v8 grid        {L 0.5  VGS 0.9    VDS 0.9   VSB 0}
+        pfet_01v8 between     {L 1    VGS 0.9125 VDS 0.625 VSB 0.525}
+        pfet_01v8 lengths     {L 0.42 VGS 0.9125 VDS 0.625 VSB 0.525}
+        nfet_01v8 coarse      {L 0.5  VGS 1.2125 VDS 0.95  VSB 0.225}
+        pfet_01v8 coarse      {L 1    VGS 1.2125 VDS 0.95  VSB 0.225}
+        nfet_01v8 short       {L 0.21 VGS 0.7    VDS 0.6   VSB 0}
+        pfet_01v8 short       {L 0.21 VGS 0.9125 VDS 0.625 VSB 0.525}
+        nfet_01v8 above_edge  {L 0.29 VGS 0.7    VDS 0.6   VSB 0}
+        pfet_01v8 above_edge  {L 0.29 VGS 0.9125 VDS 0.625 VSB 0.525}
     }
 }
 
@@ -63,6 +72,9 @@ proc orcalu::tables::grid {{overrides {}}} {
                 error "grid setting $key holds '$value', not a length or voltage"
             }
         }
+
+        # a list written over several lines compares as its one-line form
+        dict set grid $key [lrange $values 0 end]
     }
     foreach device [dict get $grid devices] {
         short $device
