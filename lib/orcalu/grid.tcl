@@ -20,9 +20,10 @@
 # at the bin edges, by up to 55 % at 0.18 um, 20 % at 0.25 um and 3 % at
 # 0.5 um.  Each of these edges is held with the drawn length 5 nm below
 # it, so no interpolation spans a step.  The other lengths come from the
-# length study of the tables document and are densest below 0.3 um, where
-# the threshold moves fastest with length.  A length off the 5 nm grid
-# between such a pair (0.179 um) is read across the step.
+# length study in section 5.1 of Device tables and lookup of Orcalu and are
+# densest below 0.3 um, where the threshold moves fastest with length.  A
+# length off the 5 nm grid between such a pair (0.179 um) is read across
+# the step.
 namespace eval orcalu::grid {
     variable settings {
         devices          {nfet_01v8 pfet_01v8}

@@ -138,9 +138,11 @@ on that schematic and deck, through
 `make tables` sweeps one 2 um finger of nfet_01v8 and pfet_01v8 at every
 length, gate, drain and body voltage of lib/orcalu/grid.tcl at the five
 corners, and small res_high_po and cap_mim_m3_1 runs at each corner, into
-build/tables/DEVICE/CORNER.tsv. On 8 cores it took 9.8 to 12.4 s and 70
-to 91 s of CPU in the `make bench-tables` runs of commit cf19494. A table
-is read through the lookup, in the gm/ID starter kit's convention:
+build/tables/DEVICE/CORNER.tsv. With 3 workers it took 66.5 s and 166.8 s
+of CPU on the grid of 33 lengths in the `make bench-tables` run of commit
+b065c7c, where the earlier grid of 11 lengths took 14.7 s and 37.5 s of
+CPU (commit 02e0bd2). A table is read through the lookup, in the gm/ID
+starter kit's convention:
 
     tclsh
     % lappend auto_path lib
@@ -148,9 +150,16 @@ is read through the lookup, in the gm/ID starter kit's convention:
     % orcalu::lookup nfet_01v8 tt ID_W GM_ID 15 L 0.5 VDS 0.6
 
 The grid, the table format, the interpolation, its accuracy against direct
-operating points and the cost of the step are given in doc/tables.rst.
-Lengths between those of the grid are read up to 6.6 % off, so sizing
-takes its lengths from the grid.
+operating points and the cost of the step are given in Device tables and
+lookup of Orcalu. At every length of its length study from 0.15 to 4 um
+(every 5 nm up to 1 um, every 50 nm or 0.1 um above) the lookup read id
+and gm within 2 % and gds within 10 % of a direct operating point at the
+five corners and the study's six bias points (section 5.1 of that
+document). Tests tables-5.3, tables-5.8 and tables-5.9 of
+tests/tables.test hold these bounds between grid lengths at 0.42, 0.21
+and 0.29 um at tt and ss_cold. The models step at the bin edges of 0.18,
+0.25 and 0.5 um, so a length off the 5 nm grid just below an edge is read
+across the step.
 
 ### 2.4 Wake-up, mismatch and crossings
 
