@@ -382,9 +382,8 @@ The passive tables are held by tests/tables.test against the kit's
 parameter files at each corner: the res_high_po sheet resistance at
 5.73 um within 1 % of the kit's value with its temperature coefficients,
 and the MIM area capacitance within 2 % of the kit's. The head resistance
-at tt (72.76 Ohm) and the MIM fringe at ss_cold (0.273 fF/um) agree with a
-hand calculation from the kit's subcircuits within 0.5 %.
-
+at tt (72.76 Ohm) and the MIM fringe at ss_cold (0.273 fF/um) agree
+within 0.5 % with the values worked out from the kit's subcircuits.
 
 5.1 Lengths
 -----------
@@ -395,8 +394,8 @@ points of one 2 um finger were taken through ``orcalu::tables::probe`` at
 213 lengths (every 5 nm from 0.15 to 1 um, every 50 nm from 1 to 2 um and
 every 0.1 um from 2 to 4 um, with 1.995 and 3.995 um below the bin edges).
 Each length was run at the six bias points below and at the five corners,
-12780 points in all. The gm/ID of each point over the lengths and corners
-is given with it.
+12780 points in all. The points and their range of gm/ID over the
+lengths and corners are given below.
 
 .. list-table::
    :header-rows: 1
