@@ -67,10 +67,22 @@ test tables-1.7 {a device without a table fails} -body {
 
 test tables-1.8 {lengths are split so that every worker gets three runs} -body {
     set lengths [dict get [orcalu::tables::grid] lengths]
-    lmap workers {1 2 8 16 1000} {
+    lmap workers {8 16 1000} {
         lmap group [orcalu::tables::groups $lengths 10 $workers] {llength $group}
     }
-} -result [list 33 33 {11 11 11} {7 7 7 6 6} [lrepeat 33 1]]
+} -result [list {11 11 11} {7 7 7 6 6} [lrepeat 33 1]]
+
+test tables-1.8.1 {a deck holds at most 11 lengths, however few the workers} -body {
+    set lengths [dict get [orcalu::tables::grid] lengths]
+    lmap workers {1 2} {
+        lmap group [orcalu::tables::groups $lengths 10 $workers] {llength $group}
+    }
+} -result {{11 11 11} {11 11 11}}
+
+test tables-1.8.2 {12 lengths on one worker make two decks, 11 make one} -body {
+    list [llength [orcalu::tables::groups [lrepeat 12 1] 10 1]] \
+        [llength [orcalu::tables::groups [lrepeat 11 1] 10 1]]
+} -result {2 1}
 
 test tables-1.9 {groups keep every length once and in order} -body {
     set lengths [dict get [orcalu::tables::grid] lengths]

@@ -30,6 +30,8 @@ namespace eval orcalu::tables {
     # length study found the largest errors of the first grid.  The nfet is
     # read there on the voltage grid in moderate inversion, which leaves
     # only the length axis to interpolate.
+    variable deck_lengths 11
+
     variable probes {
         nfet_01v8 grid        {L 0.15 VGS 0.8    VDS 0.9   VSB 0}
         nfet_01v8 between     {L 0.5  VGS 0.9125 VDS 0.625 VSB 0.525}
@@ -150,9 +152,15 @@ proc orcalu::tables::corners {{limits ""}} {
 }
 
 # Lengths split into groups of nearly equal size, enough of them that every
-# worker gets at least three runs, which keeps the last round short.
+# worker gets at least three runs, which keeps the last round short.  A
+# deck also holds at most deck_lengths lengths, because ngspice's time a
+# finger grows with the deck: one deck of all 33 lengths took 5.1 s of CPU
+# a length, against 3.4 s in decks of 11.
 proc orcalu::tables::groups {lengths tables workers} {
-    set count [expr {min([llength $lengths], max(1, int(ceil(3.0 * $workers / $tables))))}]
+    variable deck_lengths
+    set count [expr {max(int(ceil([llength $lengths] / double($deck_lengths))),
+                         int(ceil(3.0 * $workers / $tables)))}]
+    set count [expr {min([llength $lengths], max(1, $count))}]
     set size [expr {[llength $lengths] / $count}]
     set extra [expr {[llength $lengths] % $count}]
     set groups {}
