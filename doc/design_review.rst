@@ -17,8 +17,9 @@ resistance. ``make crossings`` and ``make mc RUNS=200`` of commit 2ad3501
 ran on the same extraction and leave signoff's own tables (spec/table.md
 and values.csv) under build/preamp/crossings and build/preamp/mc. DR1 to
 DR31 are the cases of the Design review of the Orcalu plan, S1 to S5 are
-five further cases against the plan, earlier numbered 1 to 5, and the
-other ids are kept from earlier versions of this table.
+five further cases against the plan, earlier numbered 1 to 5, N1 to N7
+come from a trial of the tool from a fresh clone that followed the README,
+and the other ids are kept from earlier versions of this table.
 
 1 Open cases
 ============
@@ -189,21 +190,25 @@ The open cases are listed below by part of the circuit.
      - Not held. Sizing allows sides of 2 to 70 um (mim_side), and C_nd
        is 30.31 um a side, drawn with the kit's generator.
      - None. tests/size.test 5.4 fails only past 70 um.
-   * - K3
-     - Between grid lengths (L 0.42 um) the lookup is 2.3 to 2.4 % off
-       for the nfet and 5.9 to 6.6 % for the pfet (gds 15.6 %, ss_cold).
+   * - N1
+     - A specification that sizing accepts can miss a row at tt. With
+       ``i1_ua 55.0`` the margins table predicts 94.8 uA of supply and the
+       schematic draws 104.6 uA at tt (``make sim BENCH=supply`` on that
+       specification, commit d239a19).
      - degrades margin
-     - None yet. Sizing takes grid lengths until the grid is denser
-       between 0.25 and 1 um.
-     - tests/tables.test 5.3 and its four listed misses
+     - None yet. The margins table says that its figures are first-cut
+       estimates at tt alone. The equation layer predicts at every corner.
+     - release1:equation_layer and release1:prediction_test (pending)
    * - K4
-     - The table step is 1.84 to 2.15 times faster than one run a length
+     - The table step was 1.84 to 2.15 times faster than one run a length
        over three runs (``make bench-tables`` of cf19494, 8 workers), so
-       the target of 2 is met in two.
+       the target of 2 was met in two. With 33 lengths in one deck a
+       table it fell to 1.36 (b065c7c, 3 workers).
      - degrades the CI budget
-     - None further. A 50 mV gate step above 1 V was dropped, as it read
-       the pfet's id 3.0 % low at ss_cold.
-     - the step's time, printed by CI
+     - Decks hold at most 11 lengths, which gave 2.58 in one run
+       (ecf0e57, 3 workers). A single run decides little, so the case
+       stays open until more runs agree.
+     - ``make bench-tables`` and the step's time, printed by CI
    * - F8
      - The linearity bench takes 182 to 233 s a corner extracted with wire
        resistance and KLU (813 transistors against 181 instances, four
@@ -271,6 +276,7 @@ F10     the gain bench grew to 7.2 GB a run with wire resistance         5d077b2
 F11     the trapezoidal rule read the startup supply up to 8 % off       5d077b2
 K1      linear interpolation read the drain current up to 89 % off       da555ff
 K2      body steps of 0.3 V read the nfet's id 2.1 % low                 da555ff
+K3      between grid lengths the lookup read the pfet's id 6.6 % high    b065c7c
 K5      ngspice refused a save of 1078 names and the table step passed   fe3a2d2
 M5      the code-63 supply is highest at ff_cold, not at ff_hot          21946ee
 S4      the gain was checked only with out at 0.9 V                      d045937
@@ -282,4 +288,10 @@ T4      a fresh clone gave a silent wrong Zin without ngbehavior=hsa     5d077b2
 T5      ``orcalu header`` read other kit files than signoff's decks      5d077b2
 W1      the output's rest current swamped a measured charge integral     2ad3501
 W2      the first pulse of a train read apart from the later ones        2ad3501
+N2      ``make`` accepted the kit nokit in the limits file               d239a19
+N3      ``orcalu header`` refused a crossing of ``make crossings``       d239a19
+N4      the header read the fixed-width resistor names a second time     d239a19
+N5      a tabled transistor with other fingers than the tables' passed   d239a19
+N6      ``make sim`` let signoff take every core                         d239a19
+N7      an unknown device or corner in the lookup asked for make tables  5ab30cf
 ======  ===============================================================  ==============

@@ -16,8 +16,9 @@ the limits file or the kit's model files.
 
 Each deck covers one device, one corner and a group of lengths, with an
 instance for every length and body voltage on one gate and one drain
-source. The lengths are split into groups so that every worker of the job
-pool gets at least three runs. A worker runs ngspice and then
+source. The lengths are split into groups of at most 11 lengths, and into
+more groups where needed for every worker of the job pool to get at least
+three runs. A worker runs ngspice and then
 ``orcalu rows``, which checks every row of the sweep against the grid and
 writes each instance's rows, so the parent only joins the blocks in grid
 order. A run that fails, writes no sweep or leaves a row short stops the
@@ -520,8 +521,9 @@ the AC run at every study point.
 the per-length arrangement of the gm/ID starter kit's sweep scripts (one
 run for each device, corner and length, with a nested sweep at each body
 voltage) on the plain grid of 25 mV and 50 mV steps. The runs on the grid
-of 11 lengths (commit 02e0bd2) and on the grid of 33 lengths (commit
-b065c7c), both with 3 workers, are given below.
+of 11 lengths (commit 02e0bd2), on the grid of 33 lengths in one deck a
+table (commit b065c7c) and on the same grid in decks of at most 11 lengths
+(commit ecf0e57), all with 3 workers, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -551,16 +553,23 @@ b065c7c), both with 3 workers, are given below.
      - 4047120 and 6070680
      - 1.36
      - 1.59
+   * - 33
+     - ecf0e57
+     - 37.0 s, 109.0 s
+     - 95.4 s, 280.4 s
+     - 35 and 330
+     - 4047120 and 6070680
+     - 2.58
+     - 2.57
 
-The grid of 33 lengths takes the table step 4.5 times the wall time and
-4.4 times the CPU time of the grid of 11. With 3 workers each device and
-corner is swept in one deck, which now holds 231 fingers, and such a deck
-costs more per finger: 5.1 s of CPU a length against 3.4 s on the grid of
-11. The step therefore gains less on the reference and misses the target
-of a table step at least twice as fast as the reference, which the grid of
-11 met. In trials of the study run of this change, with the grouping
-changed outside the repository, the same step took 36.6 s and 107.6 s of
-CPU with three decks a table and 37.2 s and 109.4 s with eleven.
+With 3 workers the first grouping swept each device and corner of the grid
+of 33 lengths in one deck of 231 fingers, and such a deck costs more per
+finger: 5.1 s of CPU a length against 3.4 s on the grid of 11. The step
+then took 4.5 times the wall time of the grid of 11 and missed the target
+of a table step at least twice as fast as the reference. A deck now holds
+at most 11 lengths, so each table is three decks, and the step takes 2.5
+times the wall time and 2.9 times the CPU time of the grid of 11, 2.58
+times faster than the reference.
 
 The table step includes the five passive runs, which the reference leaves
 out. At the 4047120 points the two arrangements share, one value differs,

@@ -344,7 +344,7 @@ test tables-3.11 {the reference arrangement gives the same tables} -body {
     lsort -unique $same
 } -result 1
 
-test tables-3.12 {one worker sweeps every length and body voltage in one deck a table} -body {
+test tables-3.12 {one worker sweeps a table in three decks of 11 lengths and every body voltage} -body {
     set saved $orcalu::pool::workers
     set orcalu::pool::workers 1
     try {
@@ -356,7 +356,7 @@ test tables-3.12 {one worker sweeps every length and body voltage in one deck a 
     }
     set deck [slurp [file join $folder runs nfet_01v8-tt-0 deck.sp]]
     list [dict get $result runs] [regexp -all -line {^x\S+ d g 0 } $deck] [dict get $result points]
-} -result [list 10 231 [expr {10 * 231 * 3 * 3}]]
+} -result [list 30 77 [expr {10 * 231 * 3 * 3}]]
 
 # -----------------------------------------------------------------------------
 # Make

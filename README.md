@@ -159,10 +159,11 @@ on that schematic and deck, through
 `make tables` sweeps one 2 um finger of nfet_01v8 and pfet_01v8 at every
 length, gate, drain and body voltage of lib/orcalu/grid.tcl at the five
 corners, and small res_high_po and cap_mim_m3_1 runs at each corner, into
-build/tables/DEVICE/CORNER.tsv. With 3 workers it took 66.5 s and 166.8 s
+build/tables/DEVICE/CORNER.tsv. With 3 workers it took 37.0 s and 109.0 s
 of CPU on the grid of 33 lengths in the `make bench-tables` run of commit
-b065c7c, where the earlier grid of 11 lengths took 14.7 s and 37.5 s of
-CPU (commit 02e0bd2). A table is read through the lookup, in the gm/ID
+ecf0e57, 2.58 times faster than one run a device, corner and length, where
+the earlier grid of 11 lengths took 14.7 s and 37.5 s of CPU (commit
+02e0bd2). A table is read through the lookup, in the gm/ID
 starter kit's convention:
 
     tclsh
