@@ -22,6 +22,9 @@ namespace eval orcalu::tables {
     }
     variable reads {id gm gds gmbs vth vdsat cgg cgs cgd cdd cgso cgdo cgbo capbd}
 
+    # most lengths a table deck holds
+    variable deck_lengths 11
+
     # points against a direct operating point: on the grid, between grid
     # points in every voltage, between two lengths as well, and between grid
     # points where the drain step is coarse
@@ -30,8 +33,6 @@ namespace eval orcalu::tables {
     # length study found the largest errors of the first grid.  The nfet is
     # read there on the voltage grid in moderate inversion, which leaves
     # only the length axis to interpolate.
-    variable deck_lengths 11
-
     variable probes {
         nfet_01v8 grid        {L 0.15 VGS 0.8    VDS 0.9   VSB 0}
         nfet_01v8 between     {L 0.5  VGS 0.9125 VDS 0.625 VSB 0.525}
