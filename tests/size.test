@@ -202,7 +202,8 @@ test size-5.8 {a transistor with fingers just narrower than the tables' fails} -
     drawn pfet 1.995 1
 } -returnCodes error -result "sizing stops: part is drawn with fingers of 1.995 um, but the device\
     tables hold fingers of 2 um; only the switches, start-up and logic (core_sw, mpd, switch_n,\
-    switch_p, su_pull, su_kill, su_start, sw_min_n, sw_min_p, logic_n, logic_p) may use other widths"
+    switch_p, su_switch, su_pull, su_kill, su_start, clamp_late, pd_delay, sw_min_n, sw_min_p, logic_n,\
+    logic_p) may use other widths"
 
 test size-5.9 {a transistor with fingers just wider than the tables' fails} -body {
     drawn nfet 2.005 1
@@ -218,7 +219,7 @@ test size-5.11 {the default sizes hold the tables' finger width outside the swit
     lsort [dict keys [dict filter $sizes script {name device} {
         expr {[dict get $device kind] in {nfet pfet} && [dict get $device w] != 2}
     }]]
-} -result {logic_n logic_p su_pull su_start sw_min_n sw_min_p}
+} -result {logic_n logic_p pd_delay su_pull su_start su_switch sw_min_n sw_min_p}
 
 # -----------------------------------------------------------------------------
 # Sizing stops

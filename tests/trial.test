@@ -302,7 +302,7 @@ test trial-5.3 {a bench run by hand as the README gives it prints its figures an
 
 set verbs {{size NAME} {views NAME} {views-detector NAME PF FOLDER} {commit NAME} {layout NAME}
            {dcpath NAME} tables table-files bench-tables {rows FOLDER SPEC} {header CORNER}
-           {post NAME BENCH} crossing-corners limit-corners kit help}
+           {post NAME BENCH} {stress NAME VIEWS} crossing-corners limit-corners kit help}
 
 # Two spaces at least part a command's arguments from its text, the
 # longest command too.
@@ -312,7 +312,7 @@ test trial-6.1 {orcalu help lists every command on one line each} -body {
     list $status $errors [llength $lines] [lsort -unique [lmap verb $verbs {
         llength [lsearch -all -regexp $lines "^\\s+[string map {{ } {\s+}} $verb]\\s{2,}\\S"]
     }]]
-} -result {0 {} 17 1}
+} -result {0 {} 18 1}
 
 # The reader is gone before orcalu writes, so every write meets a closed pipe.
 test trial-6.1.1 {orcalu help into a pipe closed early ends quietly} -body {

@@ -3,7 +3,7 @@
 # =============================================================================
 
 namespace eval preamp::benches {
-    variable names {zin gain supply linearity transfer startup startup_slow wakeup wakeup_full match}
+    variable names {zin gain supply linearity transfer startup startup_slow wakeup wakeup_full match stress}
 
     # benches with a post script, each in its own NAME_post
     variable posts {gain linearity transfer startup startup_slow wakeup wakeup_full}
@@ -69,6 +69,18 @@ namespace eval preamp::benches {
     }
     # the output's charge is integrated on this capacitance, in farad
     variable qout_f 1e-9
+
+    # stress: the awake block goes to sleep at enter_ns and wakes sleep_ns
+    # later, and is read for awake_ns after the wake.  The logic command
+    # into the pd driver has edges of edge_ns.  The step is at most step_ns:
+    # at 1 ns the dip of su at the wake read 14 mV short of the figure at
+    # 0.05 ns, at 0.5 ns within 1 mV of it (ff_cold, code 16, extracted).
+    variable stress_enter_ns 50
+    variable stress_sleep_ns 1000
+    variable stress_awake_ns 2000
+    variable stress_edge_ns  1
+    variable stress_step_ns  0.5
+    variable stress_codes    {16 63}
 }
 
 proc preamp::benches::code_lines {code} {
@@ -729,6 +741,31 @@ proc preamp::benches::match_fields {} {
 }
 
 # -----------------------------------------------------------------------------
+# Stress
+# -----------------------------------------------------------------------------
+
+# One run a code, each measured by `orcalu stress` under its own tag.
+proc preamp::benches::stress_fields {} {
+    variable stress_enter_ns
+    variable stress_sleep_ns
+    variable stress_awake_ns
+    variable stress_edge_ns
+    variable stress_step_ns
+    variable stress_codes
+    set wake [expr {$stress_enter_ns + $stress_sleep_ns}]
+    set command [list 0 0 ${stress_enter_ns}n 0 [expr {$stress_enter_ns + $stress_edge_ns}]n {{vdd}} \
+        ${wake}n {{vdd}} [expr {$wake + $stress_edge_ns}]n 0]
+    set stop [expr {$wake + $stress_awake_ns}]
+    set lines {}
+    foreach code $stress_codes {
+        lappend lines "" "* code $code" {*}[code_lines $code] "tran ${stress_step_ns}n ${stop}n 0" \
+            "*stress: measure code$code" "destroy all"
+    }
+    return [dict create SLEEP_US [format %g [expr {$stress_sleep_ns / 1000.0}]] \
+        CASES "codes [join $stress_codes { and }]" COMMAND [join $command] RUNS [join [lrange $lines 1 end] \n]]
+}
+
+# -----------------------------------------------------------------------------
 # Fields and post scripts
 # -----------------------------------------------------------------------------
 
@@ -751,6 +788,7 @@ proc preamp::benches::fields {name spec {sizes {}}} {
             return [dict merge [wakeup_fields $name] $detector]
         }
         match     { return [dict merge [match_fields] $detector] }
+        stress    { return [dict merge [stress_fields] $detector] }
         default   { return {} }
     }
 }

@@ -85,8 +85,8 @@ proc preamp::layout::groups {sizes} {
     for {set bit 0} {$bit < 6} {incr bit} {
         set fingers [expr {(1 << $bit) * $switch_fingers}]
         lappend logic_n {*}[device $sizes switch_n swn$bit [dict create d pg g en$bit s gl$bit] $fingers]
-        lappend logic_n {*}[device $sizes logic_n nan$bit [dict create d enb$bit g g$bit s ns$bit]]
-        lappend logic_n {*}[device $sizes logic_n nbn$bit [dict create d ns$bit g pdb s vss]]
+        lappend logic_n {*}[device $sizes logic_n nbn$bit [dict create d enb$bit g pdb s ns$bit]]
+        lappend logic_n {*}[device $sizes logic_n nan$bit [dict create d ns$bit g g$bit s vss]]
         lappend logic_n {*}[device $sizes logic_n ivn$bit [dict create d en$bit g enb$bit s vss]]
         lappend logic_p {*}[device $sizes switch_p swp$bit [dict create d pg g enb$bit s gl$bit] $fingers]
         lappend logic_p {*}[device $sizes sw_min_p pu$bit [dict create d gl$bit g en$bit s vdd]]
@@ -95,16 +95,24 @@ proc preamp::layout::groups {sizes} {
         lappend logic_p {*}[device $sizes logic_p ivp$bit [dict create d en$bit g enb$bit s vdd]]
     }
     lappend logic_n {*}[device $sizes logic_n pdin [dict create d pdb g pd s vss]]
-    foreach {instance net} {suc su pdx x pdy y pdnb nb pdvg vg1} {
+    lappend logic_n {*}[device $sizes pd_delay pddn [dict create d pdd g pdb s vss]]
+    foreach {instance net} {pdx x pdy y pdvg vg1} {
         lappend logic_n {*}[device $sizes sw_min_n $instance [dict create d $net g pd s vss]]
     }
+    # su is held by its clamp alone while pd and pdd fall at the wake, so it
+    # leaves the clamp on the source side and its track lies in the channel
+    # below the row, away from the tracks of pd and pdd: beside them it took
+    # 10 fF from each and fell 96 mV below vss at ff_cold
+    lappend logic_n {*}[device $sizes clamp_late suc [dict create d vss g pdd s su]]
+    lappend logic_n {*}[device $sizes clamp_late pdnb [dict create d nb g pdd s vss]]
     lappend logic_p {*}[device $sizes logic_p pdip [dict create d pdb g pd s vdd]]
+    lappend logic_p {*}[device $sizes sw_min_p pddp [dict create d pdd g pdb s vdd]]
     foreach {instance net} {pdpc pc pdpb pb pdpg pg} {
         lappend logic_p {*}[device $sizes sw_min_p $instance [dict create d $net g pdb s vdd]]
     }
     lappend logic_p {*}[device $sizes mpd mpd [dict create d rcx g pd s vdd]]
-    lappend logic_p {*}[device $sizes su_pull sup1 [dict create d su1 g pd s vdd]]
-    lappend logic_p {*}[device $sizes su_pull sup2 [dict create d su g pd s su1]]
+    lappend logic_p {*}[device $sizes su_switch sup [dict create d sut g pd s vdd]]
+    lappend logic_p {*}[device $sizes su_pull sul [dict create d su g vss s sut]]
 
     # bias core, bias lines and input stage
     set bias_n {}
@@ -141,6 +149,14 @@ proc preamp::layout::groups {sizes} {
     lappend caps {*}[capacitor $sizes cnd cnd nd vdd]
     lappend caps {*}[capacitor $sizes core_cap cy y vss]
 
+    # the capacitors of nb and cs sit in a row of their own beside the bias
+    # rows, so the risers of nb and cs stay as short as their devices need:
+    # in the row of the other capacitors the riser of nb ran beside those of
+    # in and nd, and Zin at 1 MHz rose from 149 to 175 Ohm at ss_hot
+    set bias_caps {}
+    lappend bias_caps {*}[capacitor $sizes nb_cap cnb nb vss]
+    lappend bias_caps {*}[capacitor $sizes cs_cap ccs cs vss]
+
     # mirror array, input units first
     set array {}
     for {set unit 0} {$unit < 16} {incr unit} {
@@ -153,7 +169,7 @@ proc preamp::layout::groups {sizes} {
     }
 
     return [list \
-        [list n $logic_n] [list p $logic_p] [list n $bias_n] [list x $island] \
+        [list n $logic_n] [list p $logic_p] [list n $bias_n] [list x $bias_caps] [list x $island] \
         [list p $bias_p] [list x $passives] [list x $caps] [list p $array]]
 }
 

@@ -29,18 +29,21 @@ proc preamp::instances {sizes} {
     add lines $sizes cpb    core_pmos  {pc pc vdd vdd}
     add lines $sizes rref   core_res   {x vss vss}
     add lines $sizes cy     core_cap   {y vss}
+    add lines $sizes ccs    cs_cap     {cs vss}
 
     # bias lines
     add lines $sizes nbf    nb_feed    {nb pc vdd vdd}
     add lines $sizes nbd    nb_diode   {nb nb vss vss}
     add lines $sizes pbf    pb_feed    {pb nb vss vss}
     add lines $sizes pbd    pb_diode   {pb pb vdd vdd}
+    add lines $sizes cnb    nb_cap     {nb vss}
 
-    # start-up
-    add lines $sizes sup1   su_pull    {su1 pd vdd vdd}
-    add lines $sizes sup2   su_pull    {su pd su1 vdd}
+    # start-up: a switch from vdd and a long pull-up whose gate stays at
+    # vss, so pd's edges reach su only through the switch's small channel
+    add lines $sizes sup    su_switch  {sut pd vdd vdd}
+    add lines $sizes sul    su_pull    {su vss sut vdd}
     add lines $sizes suk    su_kill    {su y vss vss}
-    add lines $sizes suc    sw_min_n   {su pd vss vss}
+    add lines $sizes suc    clamp_late {su pdd vss vss}
     add lines $sizes sus    su_start   {pc su vss vss}
 
     # power-down clamps
@@ -48,11 +51,13 @@ proc preamp::instances {sizes} {
     add lines $sizes pdpb   sw_min_p   {pb pdb vdd vdd}
     add lines $sizes pdx    sw_min_n   {x pd vss vss}
     add lines $sizes pdy    sw_min_n   {y pd vss vss}
-    add lines $sizes pdnb   sw_min_n   {nb pd vss vss}
+    add lines $sizes pdnb   clamp_late {nb pdd vss vss}
     add lines $sizes pdvg   sw_min_n   {vg1 pd vss vss}
     add lines $sizes pdpg   sw_min_p   {pg pdb vdd vdd}
     add lines $sizes pdip   logic_p    {pdb pd vdd vdd}
     add lines $sizes pdin   logic_n    {pdb pd vss vss}
+    add lines $sizes pddp   sw_min_p   {pdd pdb vdd vdd}
+    add lines $sizes pddn   pd_delay   {pdd pdb vss vss}
 
     # ---------------------------------------------------------------------
     # Input stage
@@ -90,8 +95,11 @@ proc preamp::instances {sizes} {
         add lines $sizes pu$bit  sw_min_p  [list gl$bit en$bit vdd vdd]
         add lines $sizes nap$bit logic_p   [list enb$bit g$bit vdd vdd]
         add lines $sizes nbp$bit logic_p   [list enb$bit pdb vdd vdd]
-        add lines $sizes nan$bit logic_n   [list enb$bit g$bit ns$bit vss]
-        add lines $sizes nbn$bit logic_n   [list ns$bit pdb vss vss]
+        # pdb's device sits at the top of the code NAND: below a code
+        # device that is off, ns would take the channel charge of pdb's
+        # falling edge and stay below vss through the sleep
+        add lines $sizes nbn$bit logic_n   [list enb$bit pdb ns$bit vss]
+        add lines $sizes nan$bit logic_n   [list ns$bit g$bit vss vss]
         add lines $sizes ivp$bit logic_p   [list en$bit enb$bit vdd vdd]
         add lines $sizes ivn$bit logic_n   [list en$bit enb$bit vss vss]
     }

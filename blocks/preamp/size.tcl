@@ -53,7 +53,7 @@ namespace eval preamp::size {
     # they alone may use fingers of another width than the tables hold.
     variable untabled {
         core_sw mpd switch_n switch_p
-        su_pull su_kill su_start
+        su_switch su_pull su_kill su_start clamp_late pd_delay
         sw_min_n sw_min_p logic_n logic_p
     }
 
@@ -209,14 +209,28 @@ proc preamp::size::run {spec} {
     dict set sizes switch_n [mos nfet 0.15 1]
     dict set sizes switch_p [mos pfet 0.15 1]
 
-    # start-up, clamps and logic
-    dict set sizes su_pull  [mos pfet 20 1 0.42]
-    dict set sizes su_kill  [mos nfet 1 2]
-    dict set sizes su_start [mos nfet 1 1 0.42]
-    dict set sizes sw_min_n [mos nfet 0.15 1 0.42]
-    dict set sizes sw_min_p [mos pfet 0.15 1 0.42]
-    dict set sizes logic_n  [mos nfet 0.15 1 0.42]
-    dict set sizes logic_p  [mos pfet 0.15 1 0.84]
+    # start-up, clamps and logic.  The start-up pull-up is one pfet at 20 um,
+    # near the longest length the kit's pfet models cover (20.2 um), with
+    # its gate at vss behind a short switch, so pd's edges do not move its
+    # channel charge and no node of the start-up floats above vdd.  su and
+    # nb are clamped from pdd, pd delayed through pdb and a slow inverter,
+    # so at the wake each clamp holds its net while pd's edge couples into
+    # it through the switch and the wiring, and lets go a few nanoseconds
+    # after pd has fallen.  The capacitor on nb keeps the line above vss
+    # when pc falls as the bias core starts, and the one on cs keeps that
+    # node above vss when xcsw turns off into the sleep.
+    dict set sizes su_switch  [mos pfet 1 1 0.42]
+    dict set sizes su_pull    [mos pfet 20 1 0.42]
+    dict set sizes su_kill    [mos nfet 1 2]
+    dict set sizes su_start   [mos nfet 1 1 0.42]
+    dict set sizes clamp_late [mos nfet 0.15 1]
+    dict set sizes pd_delay   [mos nfet 1 1 0.42]
+    dict set sizes sw_min_n   [mos nfet 0.15 1 0.42]
+    dict set sizes sw_min_p   [mos pfet 0.15 1 0.42]
+    dict set sizes logic_n    [mos nfet 0.15 1 0.42]
+    dict set sizes logic_p    [mos pfet 0.15 1 0.84]
+    dict set sizes nb_cap     [dict create kind cap w 12.5 l 12.5]
+    dict set sizes cs_cap     [dict create kind cap w 4 l 4]
 
     drawn $sizes
     set bias [dict create core $core i1 $i1 bleed $bleed rest $rest p2 $p2 follower $follower]

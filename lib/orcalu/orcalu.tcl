@@ -18,7 +18,7 @@ proc orcalu::text {path failure} {
     return $text
 }
 
-foreach part {kit spec sizes netlist pool sim post dcpath grid tables lookup} {
+foreach part {kit spec sizes netlist pool sim post dcpath stress grid tables lookup} {
     source [file join $orcalu::home $part.tcl]
 }
 
