@@ -87,7 +87,8 @@ The open cases are listed below by part of the circuit.
    * - DR14, W4
      - At code 63 and ff_cold an error of I1 less the bleed reaches the
        supply 1 + 63/16 times. Over 40 mismatch samples the mean is
-       91.7 uA and sigma 5.34 uA, and sample 22 draws 101.6 uA.
+       91.9 uA and sigma 4.7 uA, and sample 37 draws 103.1 uA (sign-off
+       run of d69bdc6).
      - degrades margin
      - None built. The longer bias mirror devices of the plan, sections
        5.4 and 5.8, are not drawn.
@@ -105,23 +106,25 @@ The open cases are listed below by part of the circuit.
      -
      -
    * - DR5, M1, S3, crossing:wake_detector
-     - Code 63 settles last. After the first, second and aborted wakes it
-       is within 1 % only from the pulse at 2.125 us, at ss_cold. At
-       ss_hot a 30 pF detector takes 2.375 us with an error of 3.23 %, and
-       3 pF takes 2.125 us (``make crossings`` of 2ad3501).
+     - Code 63 settles last. At ss_cold it is within 1 % from the pulse
+       at 1.875 us after the first and aborted wakes and 1.625 us after
+       the second, within the wake_time rows (sign-off run of d69bdc6). At
+       ss_hot a 30 pF detector took 2.375 us with an error of 3.23 %, and
+       3 pF 2.125 us (``make crossings`` of 2ad3501, not run since).
      - blocks sign-off
      - The code is set at the wake command, so there is no release and
        DR5's pulses after one are not run. The extracted capacitance sets
        the time (DR28). The wake boost is not built.
-     - wakeup bench, ``make crossings`` and the pending wake_time rows
+     - wakeup bench, ``make crossings`` and crossing:wake_detector
+       (pending)
    * - W3
-     - At ss_hot and code 63 the single pulse at ready (2 us) reads 1.568 %
-       low after the first and aborted wakes and 1.562 % after the second,
-       while the train's pulses pass.
-     - blocks sign-off
+     - At ss_hot and code 63 the single pulse at ready (2 us) read 1.568 %
+       low after the first and aborted wakes. Since the start-up of
+       d69bdc6 it reads 0.045 % at most, within the wake_error rows.
+     - met since d69bdc6
      - None built, as for DR5. The pulse is kept because the train's
        windows straddle ready.
-     - wakeup bench and the pending wake_error rows
+     - wakeup bench and the wake_error rows
    * - DR15
      - With a coupling capacitor, pd high carries pg's step onto nd, which
        then sits at 2.2 V through the sleep.
@@ -234,14 +237,6 @@ The open cases are listed below by part of the circuit.
      - draw:rc_segment_short (seeds 20261222 and 20261224),
        draw:switch_half (20261223 and 20261224) and draw:cref_half
        (20261224), all pending
-   * - D4
-     - xsup1 shorted from gate to drain (seed 20261223) passes every row,
-       startup_idd_error too.
-     - test gap
-     - None needed. The block still starts from 1 us and 100 us ramps on
-       the schematic (xsup2 pulls su up), its supply 0.26 to 0.53 % off.
-       Not run after extraction.
-     - draw:startup_short (pending)
 
 DR18 to DR22, S2 and S5 concern the sequencer, the gain register, their
 co-simulation and the hand-over views, and DR23 to DR27 the slow shaper.
@@ -252,7 +247,9 @@ their cases enter this table with their blocks.
 ==============
 
 The closed cases are listed below with the commit that closed each. Their
-covering tests and rows pass in the CI run of commit 02e0bd2.
+covering tests and rows pass in the CI run of commit 02e0bd2, and V1's
+rows device_voltage and device_voltage_forward in the sign-off run of
+d69bdc6.
 
 ======  ===============================================================  ==============
 id      what failed                                                      closed by
@@ -294,4 +291,5 @@ N4      the header read the fixed-width resistor names a second time     d239a19
 N5      a tabled transistor with other fingers than the tables' passed   d239a19
 N6      ``make sim`` let signoff take every core                         d239a19
 N7      an unknown device or corner in the lookup asked for make tables  5ab30cf
+V1      pd edges took xsup2 to 2.83 V and forward-biased su1 0.94 V      d69bdc6
 ======  ===============================================================  ==============

@@ -52,10 +52,14 @@ test pending-1.2 {of the draw of seed 20261222 only the survivor no row catches 
     lmap key {draw:bit2_unit_half draw:rc_segment_short} {dict exists $rows $key}
 } -result {0 1}
 
-test pending-1.3 {the crossing row and the draws of seed 20261223 stand on the pending list} -body {
+test pending-1.3 {the crossing row and the draw of seed 20261223 stand on the pending list} -body {
     set rows [rows $pending]
-    lmap key {crossing:idd_active_ss_cold_rlow draw:startup_short draw:switch_half} {dict exists $rows $key}
-} -result {1 1 1}
+    lmap key {crossing:idd_active_ss_cold_rlow draw:switch_half} {dict exists $rows $key}
+} -result {1 1}
+
+test pending-1.8 {the start-up short of seed 20261223 has left the list with xsup1} -body {
+    dict exists [rows $pending] draw:startup_short
+} -result 0
 
 test pending-1.5 {the misses of make crossings at 2ad3501 stand on the list by name} -body {
     set rows [rows $pending]

@@ -225,14 +225,42 @@ detector_3pf and detector_30pf, with every value in values.csv beside it.
 `tclsh bin/orcalu header CORNER` takes a crossing's name as well, so a
 crossing can be run by hand.
 
+### 2.5 Device voltages
+
+The stress bench holds every transistor to the range in which the kit
+gives its 1.8 V devices: VDS and VGS from 0 to 1.95 V and VBS from +0.3 to
+-1.95 V (SkyWater PDK documentation, device details, 1.8 V NMOS FET and
+1.8 V PMOS FET). At codes 16 and 63 it starts awake, sends the block to
+sleep at 50 ns through a sky130_fd_sc_hd__buf_2 on its own rail at the
+corner's vdd, wakes it 1 us later and runs on for 2 us, with out held at
+0.9 V through 20 Ohm and 1 pF and 10 pF on in. signoff runs it as the
+command `tclsh bin/orcalu stress preamp VIEWS` at each corner, which
+expands views/preamp/benches/stress.spice over the netlist under
+judgement: it saves every terminal net of every nfet and pfet, and ngspice
+reduces each device to its largest drain-source, gate-source, gate-drain
+and gate-body voltage and the reverse and forward bias of its junctions.
+The row device_voltage holds the worst of these but the forward bias to
+1.95 V, and device_voltage_forward the forward bias to 0.3 V. stress.txt
+in the run folder lists every device's worst under its name in the
+schematic. The step is at most 0.5 ns: at 1 ns the wake dip of su at
+ff_cold read 14 mV short of the figure at 0.05 ns. A corner took 11 min of
+one core in the sign-off run of commit d69bdc6, where the worst was
+1.940 V at ff_cold (xpu5 gate to drain as en5 rises at the wake) and the
+worst forward bias 0.095 V at ss_cold; `signoff sim` of the same bench on
+the layout of commit b3b99cb read 2.83 V (xsup2, with su1 0.94 V above vdd
+through the sleep). The bench has neither ideal pd edges nor sleeps longer
+than 1 us.
+
+    signoff sim signoff/preamp.toml stress --corner ff_cold
+
 ## 3 Repository
 
 The folders follow the flow, one folder a concern.
 
 | path | holds |
 |---|---|
-| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, `orcalu tables`, `table-files` and `bench-tables`, `orcalu header CORNER`, `orcalu post NAME BENCH`, `orcalu views-detector`, `orcalu limit-corners` and `orcalu crossing-corners` for `make crossings`, `orcalu kit` and `orcalu help` |
-| lib/orcalu/ | kit facts and corner headers, the table grid, sweep and lookup, readers, netlist writer, job pool, INL, DNL, peaking and wake settling, power-down check, layout primitives |
+| bin/orcalu | the command: `orcalu size`, `views`, `commit`, `layout` and `dcpath`, each with a block name, `orcalu tables`, `table-files` and `bench-tables`, `orcalu header CORNER`, `orcalu post NAME BENCH`, `orcalu stress NAME VIEWS` for the stress bench, `orcalu views-detector`, `orcalu limit-corners` and `orcalu crossing-corners` for `make crossings`, `orcalu kit` and `orcalu help` |
+| lib/orcalu/ | kit facts and corner headers, the table grid, sweep and lookup, readers, netlist writer, job pool, INL, DNL, peaking and wake settling, power-down check, device voltages of the stress bench, layout primitives |
 | blocks/preamp/ | specification, sizing, schematic writer, bench templates and layout generator |
 | views/preamp/ | the committed schematic and bench decks, generated |
 | signoff/ | the sign-off configuration, the locked limits, the pending list and the crossings of `make crossings` |
