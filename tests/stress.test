@@ -64,7 +64,7 @@ test stress-1.6 {a negative width is an error} -body {
 
 test stress-1.7 {a subckt without .ends is an error} -body {
     cells open
-} -returnCodes error -match glob -result {*stress_cells.spice: subckt open has no .ends}
+} -returnCodes error -match glob -result {*stress_cells.spice:*: subckt open has no .ends}
 
 test stress-1.8 {a missing subckt is an error} -body {
     cells amp

@@ -23,41 +23,16 @@ proc orcalu::dcpath::devices {netlist cell} {
     if {![file isfile $netlist] || [catch {open $netlist} channel]} {
         error "netlist $netlist is missing or unreadable"
     }
-    set lines [split [string tolower [read $channel]] \n]
+    set text [read $channel]
     close $channel
     foreach kind {nfet pfet res cap} {
         dict set models [orcalu::kit::device $kind] $kind
     }
 
-    # join continuation lines
-    set cards {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {[string index $line 0] eq "+" && [llength $cards]} {
-            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
-        } elseif {$line ne "" && [string index $line 0] ne "*"} {
-            lappend cards [list $number $line]
-        }
-    }
-
-    set cell [string tolower $cell]
-    set start ""
+    lassign [orcalu::subckt $netlist $text $cell] start pins body
     set devices {}
-    foreach card $cards {
-        lassign $card number line
-        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
-        if {$start eq ""} {
-            if {[lrange $words 0 1] eq [list .subckt $cell]} {
-                set start $number
-                set pins [lrange $words 2 end]
-            }
-            continue
-        }
-        if {[lindex $words 0] eq ".ends"} {
-            return [list $pins $start $devices]
-        }
+    foreach card $body {
+        lassign $card number line words
 
         # name, nodes and model ahead of the parameters
         set end [lsearch -glob $words *=*]
@@ -77,10 +52,7 @@ proc orcalu::dcpath::devices {netlist cell} {
         }
         lappend devices [list [lindex $head 0] $kind [lrange $head 1 end-1]]
     }
-    if {$start eq ""} {
-        error "$netlist: no subckt $cell"
-    }
-    error "$netlist:$start: subckt $cell has no .ends"
+    return [list $pins $start $devices]
 }
 
 # -----------------------------------------------------------------------------

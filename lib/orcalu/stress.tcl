@@ -39,39 +39,13 @@ proc orcalu::stress::devices {netlist cell} {
     foreach kind {nfet pfet} {
         dict set models [orcalu::kit::device $kind] $kind
     }
-    set cards {}
-    set number 0
-    foreach line [split [string tolower $text] \n] {
-        incr number
-        set line [string trim $line]
-        if {[string index $line 0] eq "+" && [llength $cards]} {
-            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
-        } elseif {$line ne "" && [string index $line 0] ne "*"} {
-            lappend cards [list $number $line]
-        }
+    lassign [orcalu::subckt $netlist $text $cell] start pins body
+    if {![llength $pins]} {
+        error "$netlist:$start: subckt [string tolower $cell] has no pins"
     }
-
-    set cell [string tolower $cell]
-    set pins ""
     set devices {}
-    foreach card $cards {
-        lassign $card number line
-        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
-        if {$pins eq ""} {
-            if {[lrange $words 0 1] eq [list .subckt $cell]} {
-                set pins [lrange $words 2 end]
-                if {![llength $pins]} {
-                    error "$netlist:$number: subckt $cell has no pins"
-                }
-            }
-            continue
-        }
-        if {[lindex $words 0] eq ".ends"} {
-            if {![llength $devices]} {
-                error "$netlist: subckt $cell holds no nfet or pfet"
-            }
-            return [list $pins $devices]
-        }
+    foreach card $body {
+        lassign $card number line words
         set models_here [lmap word $words {expr {[dict exists $models $word] ? $word : [continue]}}]
         if {![llength $models_here]} {
             continue
@@ -110,10 +84,10 @@ proc orcalu::stress::devices {netlist cell} {
         }
         lappend devices $device
     }
-    if {$pins eq ""} {
-        error "$netlist: no subckt $cell"
+    if {![llength $devices]} {
+        error "$netlist: subckt [string tolower $cell] holds no nfet or pfet"
     }
-    error "$netlist: subckt $cell has no .ends"
+    return [list $pins $devices]
 }
 
 # -----------------------------------------------------------------------------
