@@ -252,6 +252,11 @@ test stress-4.5 {a missing header is an error} -body {
         pair xcell $netlist [file join $runs none]
 } -returnCodes error -match glob -result {*none.spice is missing}
 
+test stress-4.7 {a deck that ngspice refuses is an error} -body {
+    orcalu::stress::run [file join $cases stress_pair_unknown.sp] $netlist $header pair xcell \
+        $netlist [file join $runs unknown]
+} -returnCodes error -match glob -result {ngspice failed on the stress deck in *unknown*}
+
 test stress-4.6 {the command outside signoff is an error} -body {
     exec [info nameofexecutable] [file join $root bin orcalu] stress preamp [file join $root views preamp]
 } -returnCodes error -match glob -result {*SIGNOFF_DIR is not set*}

@@ -319,17 +319,15 @@ proc orcalu::stress::run {deck netlist header cell instance schematic folder} {
     lassign [expand $body $devices $pins $instance $cell] body tags
     set text "$title\n.include \"[file normalize $header]\"\n.include \"[file normalize $netlist]\"\n$body\n"
     file mkdir $folder
-    set channel [open [file join $folder stress.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $init
+    orcalu::pool::put [file join $folder stress.sp] $text
+    orcalu::pool::put [file join $folder .spiceinit] \
+        [join [lmap line [split [string trim $orcalu::pool::spiceinit] \n] {string trim $line}] \n]\n
 
+    # The pool runs ngspice with stderr on the same pipe as stdout, where
+    # ngspice's unbuffered notes split the printed lines of a long run, so
+    # the stress deck runs on its own with stderr kept apart.
     set here [pwd]
     cd $folder
-    # ngspice's notes go to stderr unbuffered and would split the printed
-    # lines of stdout if both went into one file
     set failed [catch {exec ngspice -b stress.sp > stress.log 2> stress.err} message]
     cd $here
     set log [orcalu::text [file join $folder stress.log] "ngspice left no log in $folder"]
@@ -338,8 +336,12 @@ proc orcalu::stress::run {deck netlist header cell instance schematic folder} {
         error "ngspice failed on the stress deck in $folder: [lindex [split $message \n] 0]"
     }
     foreach text [list $log $notes] {
-        if {[regexp -line {^.*(?:[Ee]rror|not found|cannot).*$} $text line]} {
-            error "ngspice reported on the stress deck in $folder: [string trim $line]"
+        set reason [expr {[string trim $text] eq "" ? "" : [orcalu::pool::failure $text ""]}]
+        if {$reason eq "" && [regexp -line {^.*(?:[Ee]rror|not found|cannot).*$} $text line]} {
+            set reason [string trim $line]
+        }
+        if {$reason ne ""} {
+            error "ngspice reported on the stress deck in $folder: $reason"
         }
     }
     set values [read $log $devices $tags]
