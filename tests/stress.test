@@ -102,6 +102,17 @@ test stress-2.4 {the save marker saves every terminal net but ground} -body {
     list [lsearch -inline -glob [split $text \n] save*] $tags
 } -result {{save v(d) v(g) v(vdd)} one}
 
+test stress-2.12 {the 451 nets of 450 devices are saved in lines of at most 200 names} -body {
+    set many {}
+    for {set index 0} {$index < 450} {incr index} {
+        lappend many [dict create name xn$index kind nfet d n$index g g s vss b vss w 1.0 l 0.15]
+    }
+    lassign [orcalu::stress::expand $deck $many $pins xcell pair] text tags
+    set saves [lsearch -all -inline -glob [split $text \n] save*]
+    set names [concat {*}[lmap line $saves {lrange $line 1 end}]]
+    list [lmap line $saves {expr {[llength $line] - 1}}] [llength [lsort -unique $names]]
+} -result {{200 200 51} 451}
+
 test stress-2.5 {a measure before the save is an error} -body {
     orcalu::stress::expand "xcell d g vdd 0 pair\n*stress: measure one\n*stress: save" \
         [pair_devices] $pins xcell pair

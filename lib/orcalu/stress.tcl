@@ -17,7 +17,7 @@
 # `expand` replaces at run time:
 #
 #   *stress: cells NAME   .include of the kit's cell library NAME
-#   *stress: save         the save line of every terminal net
+#   *stress: save         the save lines of every terminal net
 #   *stress: measure TAG  the reduction of the run before it, under TAG
 
 namespace eval orcalu::stress {
@@ -25,6 +25,11 @@ namespace eval orcalu::stress {
 
     # the quantities that the kit's 1.95 V range bounds
     variable rated {ds gs gd gb reverse}
+
+    # ngspice refuses a save command of too many names ("save: too many
+    # args.") and then keeps every vector, so the nets are saved in lines
+    # of at most this many
+    variable save_names 200
 }
 
 # -----------------------------------------------------------------------------
@@ -193,7 +198,10 @@ proc orcalu::stress::expand {deck devices pins instance cell} {
                 if {[llength $words] != 1} {
                     error "cannot read the marker '$line'"
                 }
-                lappend lines "save [join [dict keys $nets]]"
+                set names [dict keys $nets]
+                for {set first 0} {$first < [llength $names]} {incr first $orcalu::stress::save_names} {
+                    lappend lines "save [join [lrange $names $first [expr {$first + $orcalu::stress::save_names - 1}]]]"
+                }
                 set saved 1
             }
             measure {
