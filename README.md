@@ -195,10 +195,12 @@ integrated by ngspice on a capacitor of the bench, and it is held to the
 same pulse of a run that stays awake. wake_us is the time from the wake
 command to the first pulse of the train from which every later one is
 within the wake_error row's 1 %, and wake_error_pct the worst error from
-ready on, the single pulse included. Besides the first wake, the block
-wakes a second time after 4 us awake and 1 us asleep, and once after an
-aborted wake (asleep again 0.5 us after the wake command). Sign-off runs
-these two at code 63 only; `make crossings` runs them at both codes. The
+ready on, the single pulse included. The output is not valid between the
+wake command and ready, because it then carries a spurious charge that the
+next stage must discard. Besides the first wake, the block wakes a second
+time after 4 us awake and 1 us asleep, and once after an aborted wake
+(asleep again 0.5 us after the wake command). Sign-off runs these two at
+code 63 only; `make crossings` runs them at both codes. The
 bench also prints the highest V(nd) - vdd of every sleep.
 
 The match bench reads the code-16 and code-63 gains at 100 kHz and the rest
