@@ -117,14 +117,6 @@ The open cases are listed below by part of the circuit.
        the time (DR28). The wake boost is not built.
      - wakeup bench, ``make crossings`` and crossing:wake_detector
        (pending)
-   * - W3
-     - At ss_hot and code 63 the single pulse at ready (2 us) read 1.568 %
-       low after the first and aborted wakes. Since the start-up of
-       d69bdc6 it reads 0.045 % at most, within the wake_error rows.
-     - met since d69bdc6
-     - None built, as for DR5. The pulse is kept because the train's
-       windows straddle ready.
-     - wakeup bench and the wake_error rows
    * - DR15
      - With a coupling capacitor, pd high carries pg's step onto nd, which
        then sits at 2.2 V through the sleep.
@@ -248,8 +240,8 @@ their cases enter this table with their blocks.
 
 The closed cases are listed below with the commit that closed each. Their
 covering tests and rows pass in the CI run of commit 02e0bd2, and V1's
-rows device_voltage and device_voltage_forward in the sign-off run of
-d69bdc6.
+rows device_voltage and device_voltage_forward and W3's wake_error rows
+(0.045 % at most) in the sign-off run of d69bdc6.
 
 ======  ===============================================================  ==============
 id      what failed                                                      closed by
@@ -292,4 +284,5 @@ N5      a tabled transistor with other fingers than the tables' passed   d239a19
 N6      ``make sim`` let signoff take every core                         d239a19
 N7      an unknown device or corner in the lookup asked for make tables  5ab30cf
 V1      pd edges took xsup2 to 2.83 V and forward-biased su1 0.94 V      d69bdc6
+W3      the pulse at ready read 1.568 % low at ss_hot, code 63           d69bdc6
 ======  ===============================================================  ==============

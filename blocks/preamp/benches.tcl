@@ -74,7 +74,8 @@ namespace eval preamp::benches {
     # later, and is read for awake_ns after the wake.  The logic command
     # into the pd driver has edges of edge_ns.  The step is at most step_ns:
     # at 1 ns the dip of su at the wake read 14 mV short of the figure at
-    # 0.05 ns, at 0.5 ns within 1 mV of it (ff_cold, code 16, extracted).
+    # 0.05 ns, at 0.5 ns within 1 mV of it (ff_cold, code 16, extracted;
+    # one short deck run outside the repository, which no command repeats).
     variable stress_enter_ns 50
     variable stress_sleep_ns 1000
     variable stress_awake_ns 2000

@@ -245,13 +245,15 @@ The row device_voltage holds the worst of these but the forward bias to
 1.95 V, and device_voltage_forward the forward bias to 0.3 V. stress.txt
 in the run folder lists every device's worst under its name in the
 schematic. The step is at most 0.5 ns: at 1 ns the wake dip of su at
-ff_cold read 14 mV short of the figure at 0.05 ns. A corner took 11 min of
-one core in the sign-off run of commit d69bdc6, where the worst was
-1.940 V at ff_cold (xpu5 gate to drain as en5 rises at the wake) and the
-worst forward bias 0.095 V at ss_cold; `signoff sim` of the same bench on
-the layout of commit b3b99cb read 2.83 V (xsup2, with su1 0.94 V above vdd
-through the sleep). The bench has neither ideal pd edges nor sleeps longer
-than 1 us.
+ff_cold read 14 mV short of the figure at 0.05 ns. That study was one
+short extracted wake deck at code 16, run outside the repository while
+commit d69bdc6 was made, and no committed command repeats it. A corner
+took 11 min of one core in the sign-off run of commit d69bdc6, where the
+worst was 1.940 V at ff_cold (xpu5 gate to drain as en5 rises at the
+wake) and the worst forward bias 0.095 V at ss_cold; `signoff sim` of
+the same bench on the layout of commit b3b99cb read 2.83 V (xsup2, with
+su1 0.94 V above vdd through the sleep). The bench has neither ideal pd
+edges nor sleeps longer than 1 us.
 
     signoff sim signoff/preamp.toml stress --corner ff_cold
 
