@@ -113,6 +113,20 @@ test stress-2.12 {the 451 nets of 450 devices are saved in lines of at most 200 
     list [lmap line $saves {expr {[llength $line] - 1}}] [llength [lsort -unique $names]]
 } -result {{200 200 51} 451}
 
+# n devices of the pair's deck have n inner drains and the gate g as nets
+proc save_lengths {count} {
+    set many {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend many [dict create name xn$index kind nfet d n$index g g s vss b vss w 1.0 l 0.15]
+    }
+    lassign [orcalu::stress::expand $::deck $many $::pins xcell pair] text tags
+    lmap line [lsearch -all -inline -glob [split $text \n] save*] {expr {[llength $line] - 1}}
+}
+
+test stress-2.13 {200 nets take one save line and 201 nets two} -body {
+    list [save_lengths 199] [save_lengths 200]
+} -result {200 {200 1}}
+
 test stress-2.5 {a measure before the save is an error} -body {
     orcalu::stress::expand "xcell d g vdd 0 pair\n*stress: measure one\n*stress: save" \
         [pair_devices] $pins xcell pair

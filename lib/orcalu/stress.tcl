@@ -313,17 +313,14 @@ proc orcalu::stress::label {device schematic} {
 # schematic, and every device's worst over the runs for the report.
 proc orcalu::stress::run {deck netlist header cell instance schematic folder} {
     variable rated
-    variable quantities
+    if {![file readable $header]} {
+        error "$header is missing"
+    }
     lassign [devices $netlist $cell] pins devices
     lassign [devices $schematic $cell] - drawn
     set template [orcalu::text $deck "stress deck $deck is missing"]
     set title [lindex [split $template \n] 0]
     set body [join [lrange [split $template \n] 1 end] \n]
-    foreach path [list $header $netlist] {
-        if {![file readable $path]} {
-            error "$path is missing"
-        }
-    }
     lassign [expand $body $devices $pins $instance $cell] body tags
     set text "$title\n.include \"[file normalize $header]\"\n.include \"[file normalize $netlist]\"\n$body\n"
     file mkdir $folder
