@@ -290,14 +290,21 @@ test stress-4.6 {the command outside signoff is an error} -body {
 # Bench
 # -----------------------------------------------------------------------------
 
-test stress-5.1 {the bench's logic command sleeps at 50 ns and wakes 1 us later} -body {
-    dict get [preamp::benches::stress_fields] COMMAND
-} -result {0 0 50n 0 51n {vdd} 1050n {vdd} 1051n 0}
+test stress-5.1 {the first case sleeps at 50 ns and wakes 1 us later, the second wakes at 1 us} -body {
+    preamp::benches::stress_commands 1.8
+} -result {sleep {{0 0 50n 0 51n 1.8 1050n 1.8 1051n 0} 3050} asleep {{0 1.8 1000n 1.8 1001n 0} 3000}}
 
-test stress-5.2 {the bench measures one run a code, at most 0.5 ns a step} -body {
+test stress-5.2 {the bench measures one run a case and code, at most 0.5 ns a step} -body {
     set runs_text [dict get [preamp::benches::stress_fields] RUNS]
     list [regexp -all -line {^\*stress: measure code(16|63)$} $runs_text] \
-        [regexp -all -line {^tran 0.5n 3050n 0$} $runs_text]
-} -result {2 2}
+        [regexp -all -line {^\*stress: measure asleep_code(16|63)$} $runs_text] \
+        [regexp -all -line {^tran 0.5n 3050n 0$} $runs_text] \
+        [regexp -all -line {^tran 0.5n 3000n 0$} $runs_text]
+} -result {2 2 2 2}
+
+test stress-5.3 {each run sets its command at the supply of the operating point} -body {
+    set runs_text [dict get [preamp::benches::stress_fields] RUNS]
+    regexp -all -inline -line {^alter @vcmd.*$} $runs_text
+} -result {{alter @vcmd[pwl] = [ 0 0 50n 0 51n $vhigh 1050n $vhigh 1051n 0 ]} {alter @vcmd[pwl] = [ 0 0 50n 0 51n $vhigh 1050n $vhigh 1051n 0 ]} {alter @vcmd[pwl] = [ 0 $vhigh 1000n $vhigh 1001n 0 ]} {alter @vcmd[pwl] = [ 0 $vhigh 1000n $vhigh 1001n 0 ]}}
 
 cleanupTests

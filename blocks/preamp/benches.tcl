@@ -70,17 +70,21 @@ namespace eval preamp::benches {
     # the output's charge is integrated on this capacitance, in farad
     variable qout_f 1e-9
 
-    # stress: the awake block goes to sleep at enter_ns and wakes sleep_ns
-    # later, and is read for awake_ns after the wake.  The logic command
-    # into the pd driver has edges of edge_ns.  The step is at most step_ns:
-    # at 1 ns the dip of su at the wake read 14 mV short of the figure at
-    # 0.05 ns, at 0.5 ns within 1 mV of it (ff_cold, code 16, extracted;
-    # one short deck run outside the repository, which no command repeats).
-    variable stress_enter_ns 50
-    variable stress_sleep_ns 1000
-    variable stress_awake_ns 2000
-    variable stress_edge_ns  1
-    variable stress_step_ns  0.5
+    # stress: in the first case the awake block goes to sleep at enter_ns
+    # and wakes sleep_ns later; in the second it starts at the power-down
+    # operating point, the state after a long sleep, and wakes asleep_ns
+    # later.  Each case is read for awake_ns after the wake.  The logic
+    # command into the pd driver has edges of edge_ns.  The step is at most
+    # step_ns: at 1 ns the dip of su at the wake read 14 mV short of the
+    # figure at 0.05 ns, at 0.5 ns within 1 mV of it (ff_cold, code 16,
+    # extracted; one short deck run outside the repository, which no
+    # command repeats).
+    variable stress_enter_ns  50
+    variable stress_sleep_ns  1000
+    variable stress_asleep_ns 1000
+    variable stress_awake_ns  2000
+    variable stress_edge_ns   1
+    variable stress_step_ns   0.5
     variable stress_codes    {16 63}
 }
 
@@ -745,25 +749,46 @@ proc preamp::benches::match_fields {} {
 # Stress
 # -----------------------------------------------------------------------------
 
-# One run a code, each measured by `orcalu stress` under its own tag.
-proc preamp::benches::stress_fields {} {
+# The logic command of each case, as the points of a pwl at the supply
+# vhigh, and the run's stop time in ns.
+proc preamp::benches::stress_commands {vhigh} {
     variable stress_enter_ns
     variable stress_sleep_ns
+    variable stress_asleep_ns
     variable stress_awake_ns
     variable stress_edge_ns
+    set enter $stress_enter_ns
+    set wake [expr {$enter + $stress_sleep_ns}]
+    set sleep [list [list 0 0 ${enter}n 0 [expr {$enter + $stress_edge_ns}]n $vhigh \
+        ${wake}n $vhigh [expr {$wake + $stress_edge_ns}]n 0] [expr {$wake + $stress_awake_ns}]]
+    set fall $stress_asleep_ns
+    set asleep [list [list 0 $vhigh ${fall}n $vhigh [expr {$fall + $stress_edge_ns}]n 0] \
+        [expr {$fall + $stress_awake_ns}]]
+    return [dict create sleep $sleep asleep $asleep]
+}
+
+# One run a case and code, each setting the logic command and measured by
+# `orcalu stress` under its own tag: codeN for the sleep entered from the
+# awake block, asleep_codeN for the wake from the power-down operating
+# point.
+proc preamp::benches::stress_fields {} {
+    variable stress_sleep_ns
+    variable stress_asleep_ns
     variable stress_step_ns
     variable stress_codes
-    set wake [expr {$stress_enter_ns + $stress_sleep_ns}]
-    set command [list 0 0 ${stress_enter_ns}n 0 [expr {$stress_enter_ns + $stress_edge_ns}]n {{vdd}} \
-        ${wake}n {{vdd}} [expr {$wake + $stress_edge_ns}]n 0]
-    set stop [expr {$wake + $stress_awake_ns}]
     set lines {}
-    foreach code $stress_codes {
-        lappend lines "" "* code $code" {*}[code_lines $code] "tran ${stress_step_ns}n ${stop}n 0" \
-            "*stress: measure code$code" "destroy all"
+    dict for {case command} [stress_commands {$vhigh}] {
+        lassign $command points stop
+        set prefix [expr {$case eq "sleep" ? "" : "${case}_"}]
+        foreach code $stress_codes {
+            lappend lines "" "* $case, code $code" "alter @vcmd\[pwl\] = \[ [join $points] \]" \
+                {*}[code_lines $code] "tran ${stress_step_ns}n ${stop}n 0" \
+                "*stress: measure ${prefix}code$code" "destroy all"
+        }
     }
     return [dict create SLEEP_US [format %g [expr {$stress_sleep_ns / 1000.0}]] \
-        CASES "codes [join $stress_codes { and }]" COMMAND [join $command] RUNS [join [lrange $lines 1 end] \n]]
+        ASLEEP_US [format %g [expr {$stress_asleep_ns / 1000.0}]] \
+        CASES "codes [join $stress_codes { and }]" RUNS [join [lrange $lines 1 end] \n]]
 }
 
 # -----------------------------------------------------------------------------

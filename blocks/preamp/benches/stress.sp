@@ -1,9 +1,10 @@
-* stress: terminal voltages of every transistor through a sleep of @@SLEEP_US@@ us reached from the awake block and the wake after it, pd from a sky130_fd_sc_hd__buf_2 on its own rail, @@CASES@@, @@DETECTOR_PF@@ pF detector
+* stress: terminal voltages of every transistor through a sleep of @@SLEEP_US@@ us reached from the awake block and the wake after it, and through the wake @@ASLEEP_US@@ us after the start from the power-down operating point, pd from a sky130_fd_sc_hd__buf_2 on its own rail, @@CASES@@, @@DETECTOR_PF@@ pF detector
 
 *stress: cells sky130_fd_sc_hd
 vdd  vdd  0 {vdd}
 vlog vlog 0 {vdd}
-vcmd cmd  0 pwl(@@COMMAND@@)
+* each run sets the logic command with alter
+vcmd cmd  0 pwl(0 0)
 xpd  cmd 0 0 vlog vlog pd sky130_fd_sc_hd__buf_2
 vg0  g0   0 0
 vg1  g1   0 0

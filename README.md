@@ -232,28 +232,34 @@ crossing can be run by hand.
 The stress bench holds every transistor to the range in which the kit
 gives its 1.8 V devices: VDS and VGS from 0 to 1.95 V and VBS from +0.3 to
 -1.95 V (SkyWater PDK documentation, device details, 1.8 V NMOS FET and
-1.8 V PMOS FET). At codes 16 and 63 it starts awake, sends the block to
-sleep at 50 ns through a sky130_fd_sc_hd__buf_2 on its own rail at the
-corner's vdd, wakes it 1 us later and runs on for 2 us, with out held at
-0.9 V through 20 Ohm and 1 pF and 10 pF on in. signoff runs it as the
-command `tclsh bin/orcalu stress preamp VIEWS` at each corner, which
-expands views/preamp/benches/stress.spice over the netlist under
-judgement: it saves every terminal net of every nfet and pfet, and ngspice
-reduces each device to its largest drain-source, gate-source, gate-drain
-and gate-body voltage and the reverse and forward bias of its junctions.
-The row device_voltage holds the worst of these but the forward bias to
-1.95 V, and device_voltage_forward the forward bias to 0.3 V. stress.txt
-in the run folder lists every device's worst under its name in the
-schematic. The step is at most 0.5 ns: at 1 ns the wake dip of su at
-ff_cold read 14 mV short of the figure at 0.05 ns. That study was one
-short extracted wake deck at code 16, run outside the repository while
-commit d69bdc6 was made, and no committed command repeats it. A corner
-took 11 min of one core in the sign-off run of commit d69bdc6, where the
-worst was 1.940 V at ff_cold (xpu5 gate to drain as en5 rises at the
-wake) and the worst forward bias 0.095 V at ss_cold; `signoff sim` of
-the same bench on the layout of commit b3b99cb read 2.83 V (xsup2, with
-su1 0.94 V above vdd through the sleep). The bench has neither ideal pd
-edges nor sleeps longer than 1 us.
+1.8 V PMOS FET). It runs two cases at codes 16 and 63, with pd from a
+sky130_fd_sc_hd__buf_2 on its own rail at the corner's vdd, out held at
+0.9 V through 20 Ohm and 1 pF and 10 pF on in. In the first it starts
+awake, sends the block to sleep at 50 ns, wakes it 1 us later and runs on
+for 2 us; in still holds its awake voltage at that wake. In the second it
+starts at the power-down operating point, where in has discharged to vss
+as after a long sleep, wakes the block at 1 us and runs on for 2 us.
+signoff runs it as the command `tclsh bin/orcalu stress preamp VIEWS` at
+each corner, which expands views/preamp/benches/stress.spice over the
+netlist under judgement: it saves every terminal net of every nfet and
+pfet, and ngspice reduces each device to its largest drain-source,
+gate-source, gate-drain and gate-body voltage and the reverse and forward
+bias of its junctions. The row device_voltage holds the worst of these but
+the forward bias to 1.95 V, and device_voltage_forward the forward bias to
+0.3 V. stress.txt in the run folder lists every device's worst under its
+name in the schematic and the run that gave it: codeN for the first case
+and asleep_codeN for the second. The step is at most 0.5 ns: at 1 ns the
+wake dip of su at ff_cold read 14 mV short of the figure at 0.05 ns. That
+study was one short extracted wake deck at code 16, run outside the
+repository while commit d69bdc6 was made, and no committed command repeats
+it. In `signoff sim` of the bench on the layout of commit 69a8fbb, run
+with all five corners at once, a corner took 17 min. The second case took
+xmp2 to 1.981 V drain to source at ff_cold and 1.977 V at ff_hot, while
+vg1 fell below vss, so device_voltage is on the pending list; the first
+case read 1.940 V at most, at ff_cold. The worst forward bias was 0.101 V
+at ff_cold. `signoff sim` of the first case on the layout of commit
+b3b99cb read 2.83 V (xsup2, with su1 0.94 V above vdd through the sleep).
+The bench has no ideal pd edges.
 
     signoff sim signoff/preamp.toml stress --corner ff_cold
 
