@@ -96,9 +96,10 @@ proc preamp::layout::groups {sizes} {
     }
     lappend logic_n {*}[device $sizes logic_n pdin [dict create d pdb g pd s vss]]
     lappend logic_n {*}[device $sizes pd_delay pddn [dict create d pdd g pdb s vss]]
-    foreach {instance net} {pdx x pdy y pdvg vg1} {
+    foreach {instance net} {pdx x pdy y} {
         lappend logic_n {*}[device $sizes sw_min_n $instance [dict create d $net g pd s vss]]
     }
+    lappend logic_n {*}[device $sizes sw_min_n pdvg [dict create d vg1 g pdd s vss]]
     # su is held by its clamp alone while pd and pdd fall at the wake, so it
     # leaves the clamp on the source side and its track lies in the channel
     # below the row, away from the tracks of pd and pdd: beside them it took

@@ -52,7 +52,7 @@ proc preamp::instances {sizes} {
     add lines $sizes pdx    sw_min_n   {x pd vss vss}
     add lines $sizes pdy    sw_min_n   {y pd vss vss}
     add lines $sizes pdnb   clamp_late {nb pdd vss vss}
-    add lines $sizes pdvg   sw_min_n   {vg1 pd vss vss}
+    add lines $sizes pdvg   sw_min_n   {vg1 pdd vss vss}
     add lines $sizes pdpg   sw_min_p   {pg pdb vdd vdd}
     add lines $sizes pdip   logic_p    {pdb pd vdd vdd}
     add lines $sizes pdin   logic_n    {pdb pd vss vss}

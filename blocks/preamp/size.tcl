@@ -212,11 +212,11 @@ proc preamp::size::run {spec} {
     # start-up, clamps and logic.  The start-up pull-up is one pfet at 20 um,
     # near the longest length the kit's pfet models cover (20.2 um), with
     # its gate at vss behind a short switch, so pd's edges do not move its
-    # channel charge and no node of the start-up floats above vdd.  su and
-    # nb are clamped from pdd, pd delayed through pdb and a slow inverter,
-    # so at the wake each clamp holds its net while pd's edge couples into
-    # it through the switch and the wiring, and lets go a few nanoseconds
-    # after pd has fallen.  The capacitor on nb keeps the line above vss
+    # channel charge and no node of the start-up floats above vdd.  su, nb
+    # and vg1 are clamped from pdd, pd delayed through pdb and a slow
+    # inverter, so at the wake each clamp holds its net while pd's edge
+    # couples into it through the switch and the wiring, and lets go a few
+    # nanoseconds after pd has fallen.  The capacitor on nb keeps the line above vss
     # when pc falls as the bias core starts, and the one on cs keeps that
     # node above vss when xcsw turns off into the sleep.
     dict set sizes su_switch  [mos pfet 1 1 0.42]

@@ -252,13 +252,8 @@ and asleep_codeN for the second. The step is at most 0.5 ns: at 1 ns the
 wake dip of su at ff_cold read 14 mV short of the figure at 0.05 ns. That
 study was one short extracted wake deck at code 16, run outside the
 repository while commit d69bdc6 was made, and no committed command repeats
-it. In `signoff sim` of the bench on the layout of commit 69a8fbb, run
-with all five corners at once, a corner took 17 min. The second case took
-xmp2 to 1.981 V drain to source at ff_cold and 1.977 V at ff_hot, while
-vg1 fell below vss, so device_voltage is on the pending list; the first
-case read 1.940 V at most, at ff_cold. The worst forward bias was 0.101 V
-at ff_cold. `signoff sim` of the first case on the layout of commit
-b3b99cb read 2.83 V (xsup2, with su1 0.94 V above vdd through the sleep).
+it. `signoff sim` of the first case on the layout of commit b3b99cb read
+2.83 V (xsup2, with su1 0.94 V above vdd through the sleep).
 The bench has no ideal pd edges.
 
     signoff sim signoff/preamp.toml stress --corner ff_cold
