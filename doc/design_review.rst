@@ -87,8 +87,8 @@ The open cases are listed below by part of the circuit.
    * - DR14, W4
      - At code 63 and ff_cold an error of I1 less the bleed reaches the
        supply 1 + 63/16 times. Over 40 mismatch samples the mean is
-       91.9 uA and sigma 4.7 uA, and sample 37 draws 103.1 uA (sign-off
-       run of d69bdc6).
+       92.5 uA and sigma 4.6 uA, and sample 24 draws 104.1 uA (sign-off
+       run of 82ac685).
      - degrades margin
      - None built. The longer bias mirror devices of the plan, sections
        5.4 and 5.8, are not drawn.
@@ -239,9 +239,10 @@ their cases enter this table with their blocks.
 ==============
 
 The closed cases are listed below with the commit that closed each. Their
-covering tests and rows pass in the CI run of commit 02e0bd2, and V1's
-rows device_voltage and device_voltage_forward and W3's wake_error rows
-(0.045 % at most) in the sign-off run of d69bdc6.
+covering tests and rows pass in the CI run of commit 02e0bd2. V1's rows
+device_voltage and device_voltage_forward and W3's wake_error rows
+(0.045 % at most) pass in the sign-off run of d69bdc6, and V2's row
+device_voltage (1.947 V at most) in that of 82ac685.
 
 ======  ===============================================================  ==============
 id      what failed                                                      closed by
@@ -285,4 +286,5 @@ N6      ``make sim`` let signoff take every core                         d239a19
 N7      an unknown device or corner in the lookup asked for make tables  5ab30cf
 V1      pd edges took xsup2 to 2.83 V and forward-biased su1 0.94 V      d69bdc6
 W3      the pulse at ready read 1.568 % low at ss_hot, code 63           d69bdc6
+V2      the wake from power-down took xmp2 to 1.981 V, vg1 below vss     82ac685
 ======  ===============================================================  ==============
