@@ -216,9 +216,9 @@ proc preamp::size::run {spec} {
     # and vg1 are clamped from pdd, pd delayed through pdb and a slow
     # inverter, so at the wake each clamp holds its net while pd's edge
     # couples into it through the switch and the wiring, and lets go a few
-    # nanoseconds after pd has fallen.  The capacitor on nb keeps the line above vss
-    # when pc falls as the bias core starts, and the one on cs keeps that
-    # node above vss when xcsw turns off into the sleep.
+    # nanoseconds after pd has fallen.  The capacitor on nb keeps the line
+    # above vss when pc falls as the bias core starts, and the one on cs
+    # keeps that node above vss when xcsw turns off into the sleep.
     dict set sizes su_switch  [mos pfet 1 1 0.42]
     dict set sizes su_pull    [mos pfet 20 1 0.42]
     dict set sizes su_kill    [mos nfet 1 2]
