@@ -125,6 +125,13 @@ The open cases are listed below by part of the circuit.
        section 5.6, comes with it.
      - wakeup bench, which prints the highest V(nd) - vdd of every sleep
        (-0.152 V at ff_hot, CI run of d6cd6d0)
+   * - V3
+     - A pd fall faster than the stress bench's takes xpu5 beyond 1.95 V
+       gate to drain at ff.
+     - degrades margin (device reliability)
+     - None in the circuit. README, section 2.5, makes the bench's drive
+       a condition of use.
+     - No bench.
    * - **Layout**
      -
      -

@@ -233,12 +233,17 @@ The stress bench holds every transistor to the range in which the kit
 gives its 1.8 V devices: VDS and VGS from 0 to 1.95 V and VBS from +0.3 to
 -1.95 V (SkyWater PDK documentation, device details, 1.8 V NMOS FET and
 1.8 V PMOS FET). It runs two cases at codes 16 and 63, with pd from a
-sky130_fd_sc_hd__buf_2 on its own rail at the corner's vdd, out held at
-0.9 V through 20 Ohm and 1 pF and 10 pF on in. In the first it starts
-awake, sends the block to sleep at 50 ns, wakes it 1 us later and runs on
-for 2 us; in still holds its awake voltage at that wake. In the second it
-starts at the power-down operating point, where in has discharged to vss
-as after a long sleep, wakes the block at 1 us and runs on for 2 us.
+sky130_fd_sc_hd__buf_2 on its own rail at the corner's vdd and driven by
+edges of 1 ns, out held at 0.9 V through 20 Ohm and 1 pF and 10 pF on in.
+The range holds for pd driven as in this bench. A faster fall of pd, from
+a stronger buffer or a sharper input edge, takes xpu5 beyond 1.95 V gate
+to drain at ff, because the enable lines en0 to en5 dip below vss as pd
+falls. No bench in the repository runs such a drive. In the first case
+the bench starts awake, sends the block to sleep at 50 ns, wakes it 1 us
+later and runs on for 2 us; in still holds its awake voltage at that
+wake. In the second it starts at the power-down operating point, where
+in has discharged to vss as after a long sleep, wakes the block at 1 us
+and runs on for 2 us.
 signoff runs it as the command `tclsh bin/orcalu stress preamp VIEWS` at
 each corner, which expands views/preamp/benches/stress.spice over the
 netlist under judgement: it saves every terminal net of every nfet and
