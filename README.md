@@ -260,8 +260,8 @@ repository while commit d69bdc6 was made, and no committed command repeats
 it. In the sign-off run of commit 82ac685 a corner took about 14 min of
 one core. The worst was 1.947 V at ff_cold, xcpa drain to source as y
 dips below vss at the wake from the power-down operating point, and
-1.946 V in the first case there, xpu5 gate to drain as en5 dips below vss
-at pd's falling edge; the worst forward bias was 0.101 V at ss_cold.
+1.946 V in the first case there, xpu5 gate to drain at pd's falling edge;
+the worst forward bias was 0.101 V at ss_cold.
 `signoff sim` of the first case on the layout of commit b3b99cb read
 2.83 V (xsup2, with su1 0.94 V above vdd through the sleep).
 The bench has no ideal pd edges.
